@@ -1,0 +1,30 @@
+* sbq_bias cascode bias
+
+.subckt sbq_bias ibias vbn vbnc vdd vss
+
+* Reference leg
+* The bench current enters the cascode drain, which also drives the unit gate, so the
+* reference unit sits at the same drain voltage as every cascoded copy in the OTAs.
+* unit sink, W=1 L=2, gm/ID about 13 at 1 uA
+XM1 reference_source ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode, same size as the OTA cascodes
+XM2 ibias vbnc reference_source vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Cascode gate leg
+* unit copy, sinks 1 uA from the PMOS mirror
+XM3 mirror_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt diode drops about 0.75 V, so the XM3 drain stays near 0.7 V at 1.62 V
+XM4 mirror_gate mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1:1 copy of XM4
+XM5 vbnc mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak diode, W/L 1/16 puts vbnc about 0.2 V above the cascode gate drive
+XM6 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Filter the vbn line
+* The OTA tails see switching kickback, so vbn is fed through a 50 kOhm, 0.2 pF low-pass (16 MHz)
+* to keep it out of the reference loop. res_high_po, because the res_xhigh_po model loses its
+* temperature coefficient in ngspice.
+XR1 ibias vbn vss sky130_fd_pr__res_high_po_0p35 l=49.2
+XC1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+.ends sbq_bias

@@ -1,0 +1,22 @@
+* sbq_biquad switched-capacitor bandpass biquad
+
+* p1 is active while clk is high and p2 while clk is low. vout holds, and is
+* valid, while clk is low.
+.subckt sbq_biquad vin vout agnd clk rst ibias vdd vss
+
+* bias and clocks
+xbias ibias vbn vbnc vdd vss sbq_bias
+xclock clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vdd vss sbq_clkgen
+
+* input track and hold: tracks in p1, holds in p2
+xhold vin vh p1 p1b vdd vss sbq_tgate
+
+* resonator loop
+xint1 vh vout v1 agnd p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vbn vdd vss sbq_int1
+xint2 vh v1 vout agnd p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vbn vdd vss sbq_int2
+
+* estimated wire loads
+cw1 vh vss 50f
+cw2 agnd vss 100f
+cw3 vbn vss 20f
+.ends sbq_biquad

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through its charge
+equations, budgets and bench definitions. Each row below gives the failing case that was shown, its
+severity, what was changed, and the test or run that now covers it. A second set of cases, found by
+reading the plan against the specification, follows in the second table.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 30 27
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The ring-down fit took its first equation at the step sample. The numerator (1 - z^-2) puts
+       the step into that sample and the next, so the fit of the specification's own H(z) gives
+       1597 Hz and Q 21, and the tone is then played where the gain is 8.3 dB.
+     - serious
+     - The first equation of the fit predicts the sample two after the step.
+     - ``tests/test_fit.py``: the specification's step response fits to 1633.47 Hz and Q 16.00, and
+       the fit that reaches back before the step is shown wrong.
+   * - Without a reset the loop decays one e-fold in 25 periods, so an output left at a rail after
+       power-up needs about 45 periods to settle.
+     - serious
+     - rst closes T-switches across CA and CB, held through the supply ramp and two periods after.
+       The start-up bench ramps vdd and vagnd together, and a run that never settles reports its
+       record length plus one.
+     - start-up bench (settle_cycles) at every corner; ``tests/test_figures.py`` for the count.
+   * - With the clocks held, each virtual ground sees only capacitors and open switches, so the
+       operating point of the stability run leaves the OTA at a rail.
+     - serious
+     - 1 GOhm across CA and CB in the stability bench only (pole near 30 Hz), a Tian probe at each
+       OTA output, and the output voltage at the operating point printed beside each margin.
+     - stability bench (pm_deg, vout_*_op).
+   * - The worst phase margin is OTA2 in p2, where feedback factor times load is about three times
+       that of p1. A compensation sized in p1 leaves about 33 degrees there.
+     - serious
+     - The Miller capacitor is sized on OTA2 in p2 (feedback factor about 0.9, load about 10 pF).
+     - stability bench, four margins at every corner.
+   * - A 0.2 V step gives 38 mV of ringing, and at reltol 1e-3 the fitted Q spreads by 5%.
+     - moderate
+     - A 0.5 V step (about 100 mV of ringing), 48 periods, reltol=1e-4.
+     - ``tests/test_fit.py``: 0.3 mV perturbations keep f0 within 0.05% and Q within 3%.
+   * - A signed error under a lone maximum passes on its sign alone.
+     - moderate
+     - Every error is printed as a magnitude, and power as a positive number.
+     - ``tests/test_figures.py``: errors of both signs.
+   * - The crossings left out the fastest clock (ff, -40 C, 1.98 V) and passives against transistors.
+     - moderate
+     - The crossings list holds ss 105 C 1.62 V, ff -40 C 1.98 V, ff 105 C 1.62 V, ss with low
+       capacitors and ff with high capacitors.
+     - not run yet; listed in signoff/pending.
+   * - With 0.35 pF units, kT/C alone is 264 uV rms at ff_hot, so the 300 uV noise row fails with any
+       OTA noise.
+     - moderate
+     - Unit capacitor raised to 0.5 pF (kT/C 185 and 220 uV rms), OTA noise budget 150 uV rms.
+     - noise bench, not built yet; listed in signoff/pending.
+   * - The CPU time holds only with a capped time step, and two benches rerun a ring-down.
+     - moderate
+     - The time step is capped at 0.5 us, one ring-down was timed at tt, and the tone bench runs a
+       ring-down of 24 periods.
+     - CPU time and CI wall time in the README.
+   * - A 20 mV agnd spike budget called for a 40 pF decoupling capacitor that no figure needs.
+     - minor
+     - The budget is the agnd error left at each early edge, below 1 mV.
+     - power bench (agnd_error_p1e_mv, agnd_error_p2e_mv).
+   * - Coupling from v1 to the virtual ground of OTA2 adds damping of about -0.35% in Q per fF.
+     - minor
+     - The virtual ground of OTA2 is routed away from v1 and vout, or shielded.
+     - ring-down on the extracted sbq_int2, not built yet; listed in signoff/pending.
+
+Cases from reading the plan
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 30 27
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The extracted core is held on f0 only. 60 fF of wiring beside CF moves Q to about 14.3
+       while f0 stays near 1629 Hz, so a broken layout would pass.
+     - serious
+     - The configuration of the drawn sbq_int2 holds f0 and Q from its ring-down at every corner,
+       and both over the mismatch samples.
+     - not built yet (the core is not drawn); the rule stands in the pending row of the layout.
+   * - The clk level that gives p2 was not stated. With the bench sampling in p1, f0, Q and the
+       gain at f0 barely move, but the zero at z = -1 is lost (3.8 kHz rises from -36 to -21 dB).
+     - moderate
+     - p1 is active while clk is high and p2 while clk is low, and vout is valid while clk is low,
+       as the port table states. Every transient bench samples at the middle of the p2 that the
+       clock generator makes, and fails when clk is high at a sample.
+     - ``tests/test_bench.py``: a record with the clock level swapped fails.

@@ -1,0 +1,1 @@
+"""Measurement code of the shiftlessbiquad benches."""

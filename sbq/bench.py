@@ -1,0 +1,40 @@
+"""Conventions shared by the transient benches."""
+
+import numpy as np
+
+from .fit import RecordError
+from .record import sample_in_phase, vector
+
+FS = 8000.0
+PERIOD = 1.0 / FS
+
+# A p2 interval narrower than this is a glitch, not a phase
+LEAST_PHASE = 0.3 * PERIOD
+
+
+def step_time(record: dict, signal: str = "v(vin)") -> float:
+    """Time of the input step, at the middle of the swing of the input."""
+    time = vector(record, "time")
+    values = vector(record, signal)
+    middle = (np.max(values) + np.min(values)) / 2
+    above = values > middle
+    if above[0] or not above[-1]:
+        raise RecordError(f"{signal} holds no rising step")
+    return float(time[np.argmax(above)])
+
+
+def check_clock_low(record: dict, times, clock: str = "v(clk)") -> None:
+    """p2 must fall while clk is low, where the filter output is documented as valid."""
+    time = vector(record, "time")
+    level = vector(record, clock)
+    middle = (np.max(level) + np.min(level)) / 2
+    high = np.interp(times, time, level) > middle
+    if np.any(high):
+        raise RecordError(f"{int(np.sum(high))} of {len(times)} p2 samples fall while clk is high")
+
+
+def ringdown_samples(record: dict, phase: str = "v(xdut.p2)", signal: str = "v(vout)"):
+    """vout once a period in p2, from the step sample on."""
+    times, samples = sample_in_phase(record, signal, phase, after=step_time(record), least_width=LEAST_PHASE)
+    check_clock_low(record, times)
+    return samples
