@@ -12,7 +12,7 @@ TEMP ?=
 corner_of = $(or $(filter tt ss_cold ff_hot,$(1)),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(1))
 at = $(if $(VDD),--at vdd=$(VDD) --at vagnd=$(shell python3 -c 'print($(VDD) / 2)'),) $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: setup test typical ringdown corners mismatch stability power startup caps gmid sizes pytest signoff clean
+.PHONY: setup test typical datasheet ringdown corners mismatch stability power startup caps gmid sizes pytest signoff clean
 
 setup: $(VENV)/.done
 
@@ -33,13 +33,16 @@ signoff: setup
 	signoff run $(CONFIG)
 
 typical: setup
-	signoff sim $(CONFIG) ringdown tone --corner tt
+	signoff sim $(CONFIG) ringdown tone stability --corner tt --samples 0 --out build/signoff/typical
+
+datasheet: setup
+	python3 scripts/datasheet.py
 
 ringdown: setup
 	python3 scripts/ringdown_report.py $(CONFIG) $(call corner_of,$(CORNER)) $(at)
 
 corners: setup
-	signoff sim $(CONFIG) ringdown tone stability power startup --corner tt,ss_cold,ff_hot
+	signoff sim $(CONFIG) ringdown tone stability power startup --corner tt,ss_cold,ff_hot --samples 0
 
 mismatch: setup
 	signoff sim $(CONFIG) ringdown --corner tt --samples 10

@@ -107,7 +107,8 @@ def deck(header: str, netlist: str) -> str:
             f"echo \"fu_{name} = $&fu_{name}\"",
             f"echo \"loop_dc_db_{name} = $&dc_{name}\"",
         ]
-    control += [".endc", ".end", ""]
+    vectors = " ".join(f"mag_{name} phase_{name}" for name in names)
+    control += ["set wr_singlescale", "set wr_vecnames", f"wrdata loopgain.dat {vectors}", ".endc", ".end", ""]
     return "\n".join(body + control)
 
 

@@ -19,4 +19,14 @@ xint2 vh v1 vout agnd p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vbn vdd vss sbq_int
 cw1 vh vss 50f
 cw2 agnd vss 100f
 cw3 vbn vss 20f
+cw4 p1 vss 50f
+cw5 p1b vss 50f
+cw6 p1e vss 50f
+cw7 p1eb vss 50f
+cw8 p2 vss 50f
+cw9 p2b vss 50f
+cw10 p2e vss 50f
+cw11 p2eb vss 50f
+cw12 rs vss 50f
+cw13 rsb vss 50f
 .ends sbq_biquad

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-FIGURES = {"ringdown.f0_hz": "f0", "ringdown.q": "Q", "tone.gain_db": "peak gain"}
+ROWS = {"f0": "f0", "q": "Q", "gain": "peak gain"}
 
 
 def main() -> int:
@@ -18,7 +18,8 @@ def main() -> int:
 
     # run both benches at the corner
     print(f"ringdown: running ringdown and tone at {corner} {' '.join(options)}", flush=True)
-    command = ["signoff", "sim", config, "ringdown", "tone", "--corner", corner, "--out", str(out), *options]
+    command = ["signoff", "sim", config, "ringdown", "tone", "--corner", corner, "--samples", "0",
+               "--out", str(out), *options]
     result = subprocess.run(command, text=True, capture_output=True)
     sys.stdout.write(result.stdout)
     if result.returncode != 0:
@@ -30,20 +31,15 @@ def main() -> int:
     if not values.is_file():
         print(f"ringdown: {values} is missing", file=sys.stderr)
         return 1
-    seen = {}
     with values.open() as handle:
-        for row in csv.DictReader(handle):
-            figure = row.get("figure") or row.get("row", "")
-            seen.setdefault(figure, row)
-    printed = 0
-    for row in seen.values():
-        for key, label in FIGURES.items():
-            if row.get("row") in {"f0", "q", "gain"} and key.endswith(row["row"].replace("f0", "f0_hz").replace("gain", "gain_db")):
-                print(f"{label} = {row['value']} {row.get('unit', '')} ({row.get('netlist', 'unknown')}, {row.get('where', corner)})")
-                printed += 1
-    if printed < len(FIGURES):
-        print(f"ringdown: {len(FIGURES) - printed} of the figures are missing from {values}", file=sys.stderr)
+        rows = {row["row"]: row for row in csv.DictReader(handle)}
+    missing = [name for name in ROWS if name not in rows]
+    if missing:
+        print(f"ringdown: {', '.join(missing)} missing from {values}", file=sys.stderr)
         return 1
+    for name, label in ROWS.items():
+        row = rows[name]
+        print(f"{label} = {row['value']} {row['unit']} ({row['netlist']}, {row['where']})")
     return 0
 
 

@@ -1,0 +1,128 @@
+# shiftlessbiquad datasheet
+
+shiftlessbiquad is a switched-capacitor bandpass biquad with its poles at 1633 Hz, a Q of 16 and
+10 dB of gain at the pole frequency, clocked at 8 kHz. It holds its centre frequency and Q from
+1.62 to 1.98 V and from -40 to 105 C. Every figure on this page comes from simulation of the
+schematic netlists with the SKY130 models. No block is drawn yet, so no figure is from an extracted
+layout.
+
+## Operation
+
+The filter samples its input and updates both integrators once a clock period. While clk is high
+(p1), the input track-and-hold follows vin, both OTAs integrate, CD carries v1 into the second
+integrator, CF damps it, and CC dumps into the first integrator the charge of vout that it sampled
+in the previous p2. While clk is low (p2), every capacitor either samples a held voltage or is
+reset, so both OTA outputs hold. You should therefore sample vout while clk is low, for example in
+the middle of the low half period, as every bench here does.
+
+At the end of p1 of period n, with c = CC/CA, g = Cg/CA, d = CD/CB, f = CF/CB and i = Ci/CB, the
+two integrators give
+
+    v1[n] = v1[n-1] + c vout[n-1] - g (vh[n] - vh[n-1])
+    (1 + f) vout[n] = vout[n-1] - d v1[n] - i (vh[n] - vh[n-1])
+
+With d g = 2 i these realise vout/vh = i (1 - z^-2) / ((1 + f) - (2 + f - c d) z^-1 + z^-2). The
+ratios are set by cap_mim_m3_1 units of 0.5 pF, as listed below.
+
+| Capacitor | Units | Role |
+|---|---|---|
+| CA, CB | 12 | integrating capacitors |
+| CC | 14.327 | vout into the first integrator, sampled in p2 and dumped in p1 |
+| Cg | 2.536 | held input into the first integrator |
+| CD | 15 | v1 into the second integrator |
+| CF | 1 | damping around the second integrator |
+| Ci | 1.585 | held input into the second integrator |
+
+The virtual-ground and agnd side of each switched capacitor opens on the early phase (p1e, p2e),
+at least 2 ns ahead of its signal side, so the charge is fixed before the signal plate moves.
+
+### Reset and power-up
+
+rst closes a transmission gate across CA and across CB, which puts both OTAs in unity feedback
+with their outputs at agnd. Hold rst high while the supply comes up and for at least two clock
+periods after. Without it, charge left on CA and CB decays only through CF, about one e-fold in 25
+periods.
+
+### Bias and analog ground
+
+Feed 1 uA into ibias from a source on vdd. The OTAs mirror it from vbn in units of a W=1 um,
+L=2 um device. agnd must sit at vdd/2 behind an impedance near 1 kOhm. The error on agnd that the
+switching leaves when an early phase opens its plates is below 0.1 uV at tt (power bench).
+
+## Characteristics
+
+The rows of the specification at each corner are in the README. The curves below were made by
+`make typical` and `make datasheet` at tt.
+
+![Ring-down after a 0.5 V input step at tt](img/ringdown.png)
+
+The ring-down bench releases rst, waits four periods, steps the input by 0.5 V through 1 kOhm and
+records 48 periods. The fit v[n] = a1 v[n-1] + a2 v[n-2] + k starts two samples after the step,
+because the numerator (1 - z^-2) passes the step into the step sample and the next. f0 is the pole
+angle times fs / 2 pi, and Q is |ln z| / (-2 ln |z|).
+
+![OTA loop gain in each integrator at tt](img/loopgain.png)
+
+The stability bench holds the clocks in p1 or p2, inserts a Tian probe at each OTA output inside
+its integrator, and puts 1 GOhm across CA and CB (bench only) so that the operating point exists.
+OTA2 in p2 has the lowest margin at every corner, because its feedback factor (about 0.9) and its
+load (CC, the 2 pF output load and CB in series with Ci) are the largest.
+
+## Blocks
+
+Each figure in this section was printed by `signoff sim benches/blocks/blocks.toml BENCH --corner
+CORNER`.
+
+### sbq_ota
+
+Two-stage Miller OTA with an NMOS input pair in weak inversion (W=16, L=2, gm/ID 22), a PMOS mirror
+load, a PMOS common-source second stage and a nulling resistor of 12.1 kOhm in series with the
+7.0 pF Miller capacitor. scripts/size_ota.py prints its sizes from the gm/ID tables that
+scripts/gmid_tables.py builds, and tests/test_ota_sizes.py holds the cell to them.
+
+| Figure | Budget | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| DC gain (dB) | 75 at tt, 70 at every corner | 84.4 | 83.8 | 84.0 | ota_ac |
+| Unity-gain frequency, 12 pF load (MHz) | at least 0.5 | 0.68 | 0.76 | 0.62 | ota_ac |
+| Gain with the output at agnd +-0.4 V (dB) | 70 | 83.3 | 82.5 | 83.0 | ota_swing |
+| Supply current (uA) | at most 12 at tt | 11.0 | 11.4 | 10.7 | ota_ac |
+| Tail drain-source voltage above saturation (mV) | positive | 160 | 47 | 280 | ota_ac |
+
+### sbq_tgate
+
+nfet_01v8_lvt W=2 L=0.15 beside pfet_01v8_lvt W=4 L=0.35. The on-resistance over agnd +-0.25 V is
+at most 7.7 kOhm at ss_cold (tgate_ron). The open gate leaks 3.9 pA at ff_hot with 0.4 V across
+(tgate_leak), from the junctions of its own diffusions.
+
+### sbq_clkgen
+
+Two cross-coupled NOR gates make the phases, with long-channel delay cells for the gap and the
+early edges and a matched line driver for each phase and its complement.
+
+| Figure | Budget | tt | ss_cold | ff_hot | ff, -40 C, 1.98 V |
+|---|---|---|---|---|---|
+| Gap between any p1 and any p2 line (ns) | at least 5 | 10.9 | 16.1 | 8.3 | 6.9 |
+| Early edge ahead of its phase (ns) | at least 2 | 5.2 | 7.6 | 4.0 | 3.2 |
+| Edges at the switch gates, 10 to 90% (ns) | at most 2 | 0.35 | 0.50 | 0.30 | 0.29 |
+| Supply current, average (uA) | at most 2 at tt | 0.018 | 0.011 | 1.96 | 0.016 |
+
+The ff, -40 C, 1.98 V column was run in ngspice from the deck that signoff wrote for ff_hot, with
+its temperature changed to -40 C, because that crossing is not a corner of the configuration.
+
+### sbq_bias
+
+A cascode NMOS mirror of the bench current gives vbn = 0.695 V and vbnc = 0.955 V at tt and draws
+3.19 uA with the bench current (budget 4 uA). A cascoded unit copy carries 1.000 uA at vdd/2, and a
+plain one 1.02 to 1.08 uA, depending on its drain voltage (bias bench).
+
+### sbq_cap_int1 and sbq_cap_int2
+
+Typed out by scripts/gen_caps.py, one cap_mim_m3_1 instance a unit and one smaller piece for each
+fraction. At tt the ratios c, d, f, i and g are within 4 ppm of the plan (caps bench). At ss_cold
+and ff_hot the model's edge growth changes, so i and g move by about 0.14% and c by 0.02%.
+
+## Not run yet
+
+The real-number model, the noise estimate, the drawn and extracted core, the planted faults and the
+crossings of the ranges outside the three corners are not built or run yet. They stand in
+signoff/pending.

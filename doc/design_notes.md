@@ -1,0 +1,55 @@
+# Design notes
+
+Each entry is a failure met while the blocks were designed or first simulated, with its cause and
+the fix that was made.
+
+## Transmission gate nearly off at ss_cold
+
+With regular-threshold devices (nfet_01v8 W=1, pfet_01v8 W=2) the gate reached about 1 MOhm at mid
+signal at ss, -40 C and 1.62 V, because neither device has enough overdrive at 0.81 V. sbq_tgate
+now uses nfet_01v8_lvt W=2 L=0.15 and pfet_01v8_lvt W=4 L=0.35, which gives 7.7 kOhm worst case
+over agnd +-0.25 V against the plan's 10 kOhm budget (tgate_ron bench).
+
+## Wide current sinks carry more than their units
+
+A single wide nfet_01v8 (W=9 um, L=2 um) mirrored from the 1 um unit carried 11.7 uA in place of
+9 uA, because the wide device falls into another model bin. The OTA sinks are drawn as 1 um
+fingers (nf equal to the unit count), which gave 9.007 uA for nf=9.
+
+## Complement skew in the clock generator
+
+The long-channel delay cells gave slow ramps, so the pass gate in the complement path of the next
+line driver lagged its inverter and the skew between a phase and its complement reached 0.67 ns at
+ss_cold. Two minimum inverters now square each delay cell output, which brings the skew to 0.13 ns.
+
+## Bias mirror PMOS without headroom
+
+A pfet_01v8 W=1 diode dropped about 1.3 V at 1 uA, which left the unit copy in the cascode-gate leg
+almost no drain voltage at 1.62 V. The leg uses pfet_01v8_lvt W=1 L=2 in its place.
+
+## Extra-high poly resistors
+
+The first cuts of the OTA nulling resistor and the vbn filter used res_xhigh_po. Its ngspice model
+loses its temperature coefficient and can find a false operating point, so both are res_high_po
+now (12.1 kOhm and 49.9 kOhm, checked by an operating-point run at tt).
+
+## Ideal bench current at power-up
+
+The start-up bench first fed ibias from an ideal 1 uA source on vdd. While vdd was still near
+zero, the source drove ibias above the supply and ngspice stopped with "timestep too small" at the
+bias reference node. Every bench now feeds the bias from a 1 uA source with 0.2 V of compliance,
+which behaves as a real bench source does.
+
+## T-switch across the integrating capacitors
+
+The plan proposed a T-switch for rst in case a single gate leaked too much across CA and CB. The
+leakage of an open gate at ff_hot is 3.9 pA with 0.4 V across and the same with 0 V across, so it
+comes from the junctions of the gate's own diffusions, not from the channel, and the T-switch
+does not lower it. A single sbq_tgate sits across each integrating capacitor.
+
+## agnd error taken inside the switching spike
+
+The first power bench read the agnd error at the mid-swing of each early edge and reported 4.7 mV.
+That is the charge that the opening switches inject themselves, which decays through the 1 kOhm
+source within 2 ns. The figure that matters is the error left from earlier edges when a plate
+starts to open, so the bench reads it 2 ns ahead of the mid-swing (0.02 uV at tt).
