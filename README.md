@@ -23,27 +23,30 @@ agnd ---->| analog ground: switch plates and OTA inputs                     |
 
 ## Results
 
-Every figure below was simulated on the schematic netlists (no block is drawn yet) with the kit's
-models, by `signoff sim signoff/shiftlessbiquad.toml BENCH --corner CORNER`, which runs the same
-benches and corners as `signoff run`. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C).
+Every figure below was printed by `make test`, which runs `signoff run signoff/shiftlessbiquad.toml`
+as CI does, on the schematic netlists (no block is drawn yet) with the kit's models. The corners
+are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C,
+low R and C).
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Pole frequency by ring-down (Hz) | 1616.67 to 1649.33 | 1633.3 | 1633.5 | 1633.1 | ringdown |
-| Pole frequency, 10 mismatch samples at tt (Hz) | 1616.67 to 1649.33 | 1633.1 to 1633.7 | | | ringdown |
-| Pole Q by ring-down | 14.4 to 17.6 | 16.007 | 16.009 | 16.002 | ringdown |
-| Pole Q, 10 mismatch samples at tt | 14.4 to 17.6 | 16.004 to 16.023 | | | ringdown |
+| Pole frequency, 10 mismatch samples at tt (Hz) | 1616.67 to 1649.33 | 1633.1 to 1633.6 | | | ringdown |
+| Pole Q by ring-down | 14.4 to 17.6 | 16.006 | 16.008 | 16.002 | ringdown |
+| Pole Q, 10 mismatch samples at tt | 14.4 to 17.6 | 16.003 to 16.024 | | | ringdown |
 | Gain at the fitted f0, 50 mV tone (dB) | 9.0 to 11.0 | 10.02 | 10.03 | 10.01 | tone |
-| OTA phase margin, worst of four (deg) | at least 60 | 76.2 | 87.5 | 71.0 | stability |
+| OTA phase margin, worst of four (deg) | at least 60 | 76.1 | 87.4 | 70.9 | stability |
 | Start-up, periods after the supply ramp | at most 8 | 0 | 0 | 0 | startup |
 | Supply power (uW) | at most 90 | 47.8 | | | power |
 | Model f0 and Q against the transistors | 0.5% and 5% | not built yet | | | model |
 | Output noise, 0 to 4 kHz (stretch) | 300 uV rms | not built yet | | | noise |
 
+The verdict of that run is SIGNOFF OPEN, because the model rows are not built yet and stand in
+signoff/pending with the other parts still to come.
+
 One ring-down at tt (55 clock periods with the time step capped at 0.5 us) takes 41 s of CPU time
-on one thread. The whole of `signoff run` took 2 min 17 s of wall time on 8 cores, and .ci/run
-takes about 3 minutes.
+on one thread. On 8 cores the spec check of `signoff run` took 191 s, and the whole of .ci/run
+took 224 s of wall time from a clean clone.
 
 The curves and block figures are in the [datasheet](doc/datasheet.md). The
 [design review](doc/design_review.rst) lists the cases that the plan was checked against, and the

@@ -66,7 +66,15 @@ angle times fs / 2 pi, and Q is |ln z| / (-2 ln |z|).
 The stability bench holds the clocks in p1 or p2, inserts a Tian probe at each OTA output inside
 its integrator, and puts 1 GOhm across CA and CB (bench only) so that the operating point exists.
 OTA2 in p2 has the lowest margin at every corner, because its feedback factor (about 0.9) and its
-load (CC, the 2 pF output load and CB in series with Ci) are the largest.
+load (CC, the 2 pF output load and CB in series with Ci) are the largest. The margins below were
+printed by `make test`.
+
+| Phase margin (deg) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| OTA1, clocks held in p1 | 84.8 | 94.5 | 82.1 |
+| OTA1, clocks held in p2 | 92.2 | 100.2 | 87.0 |
+| OTA2, clocks held in p1 | 89.3 | 99.2 | 86.2 |
+| OTA2, clocks held in p2 | 76.1 | 87.4 | 70.9 |
 
 ## Blocks
 

@@ -52,4 +52,4 @@ does not lower it. A single sbq_tgate sits across each integrating capacitor.
 The first power bench read the agnd error at the mid-swing of each early edge and reported 4.7 mV.
 That is the charge that the opening switches inject themselves, which decays through the 1 kOhm
 source within 2 ns. The figure that matters is the error left from earlier edges when a plate
-starts to open, so the bench reads it 2 ns ahead of the mid-swing (0.02 uV at tt).
+starts to open, so the bench reads it 2 ns ahead of the mid-swing (below 0.1 uV at tt).
