@@ -33,8 +33,13 @@ def check_clock_low(record: dict, times, clock: str = "v(clk)") -> None:
         raise RecordError(f"{int(np.sum(high))} of {len(times)} p2 samples fall while clk is high")
 
 
-def ringdown_samples(record: dict, phase: str = "v(xdut.p2)", signal: str = "v(vout)"):
-    """vout once a period in p2, from the step sample on."""
+def ringdown_record(record: dict, phase: str = "v(xdut.p2)", signal: str = "v(vout)"):
+    """Times and values of vout once a period in p2, from the step sample on."""
     times, samples = sample_in_phase(record, signal, phase, after=step_time(record), least_width=LEAST_PHASE)
     check_clock_low(record, times)
-    return samples
+    return times, samples
+
+
+def ringdown_samples(record: dict, phase: str = "v(xdut.p2)", signal: str = "v(vout)"):
+    """vout once a period in p2, from the step sample on."""
+    return ringdown_record(record, phase, signal)[1]

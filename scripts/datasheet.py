@@ -14,9 +14,9 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from sbq.bench import FS, LEAST_PHASE, PERIOD, ringdown_samples, step_time  # noqa: E402
+from sbq.bench import FS, PERIOD, ringdown_record, step_time  # noqa: E402
 from sbq.fit import RecordError, fit_ringdown  # noqa: E402
-from sbq.record import read_wrdata, sample_in_phase, vector  # noqa: E402
+from sbq.record import read_wrdata, vector  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff" / "typical" / "spec"
 IMAGES = ROOT / "doc" / "img"
@@ -28,8 +28,7 @@ def plot_ringdown():
     time = vector(record, "time")
     vout = vector(record, "v(vout)")
     start = step_time(record)
-    samples = ringdown_samples(record)
-    times, _ = sample_in_phase(record, "v(vout)", "v(xdut.p2)", after=start, least_width=LEAST_PHASE)
+    times, samples = ringdown_record(record)
     fit = fit_ringdown(samples, FS)
 
     # continue the fitted recursion from the first two samples
