@@ -53,8 +53,8 @@ def configuration(name: str, ota: str, phase: str) -> str:
     lines += [
         f"rin{name} in_source {name}_vin 1k",
         f"x{name}h {name}_vin {name}_vh {name}_p1 {name}_p1b vdd 0 sbq_tgate",
-        f"x{name}i1 {name}_vh {name}_vout {name}_v1 agnd {clocks} vbn vdd 0 sbq_int1_probed {probe1}",
-        f"x{name}i2 {name}_vh {name}_v1 {name}_vout agnd {clocks} vbn vdd 0 sbq_int2_probed {probe2}",
+        f"x{name}i1 {name}_vh {name}_vout {name}_v1 agnd {clocks} vbn vbnc vdd 0 sbq_int1_probed {probe1}",
+        f"x{name}i2 {name}_vh {name}_v1 {name}_vout agnd {clocks} vbn vbnc vdd 0 sbq_int2_probed {probe2}",
         f"c{name}l {name}_vout 0 2p",
     ]
     return "\n".join(lines)

@@ -13,8 +13,9 @@ from sbq.figures import settle_cycles  # noqa: E402
 from sbq.fit import RecordError  # noqa: E402
 from sbq.record import first_crossing, read_wrdata, sample_in_phase, vector  # noqa: E402
 
-# Band around agnd that counts as settled, in volts
-BAND = 0.3
+# Band around each output's final value, and the farthest that a final value may lie from agnd
+BAND = 0.01
+FINAL_LIMIT = 0.05
 
 
 def main() -> int:
@@ -28,13 +29,13 @@ def main() -> int:
             times, values = sample_in_phase(record, signal, "v(xdut.p2)", after=ramp_end, least_width=LEAST_PHASE)
             outputs.append(values)
         centre = np.interp(times, vector(record, "time"), vector(record, "v(agnd)"))
-        cycles = settle_cycles(outputs, centre, BAND)
+        cycles = settle_cycles(outputs, centre, BAND, final_limit=FINAL_LIMIT)
     except RecordError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
     print(f"periods_recorded = {len(outputs[0])}")
-    print(f"v1_last_offset_mv = {1e3 * abs(outputs[0][-1] - centre[-1]):.3f}")
-    print(f"vout_last_offset_mv = {1e3 * abs(outputs[1][-1] - centre[-1]):.3f}")
+    print(f"v1_final_offset_mv = {1e3 * abs(np.mean(outputs[0][-4:]) - np.mean(centre[-4:])):.3f}")
+    print(f"vout_final_offset_mv = {1e3 * abs(np.mean(outputs[1][-4:]) - np.mean(centre[-4:])):.3f}")
     print(f"settle_cycles = {cycles}")
     return 0
 

@@ -4,7 +4,8 @@
 
 * Reference leg
 * The bench current enters the cascode drain, which also drives the unit gate, so the
-* reference unit sits at the same drain voltage as every cascoded copy in the OTAs.
+* reference unit sits at the same drain voltage as the cascoded second-stage sinks of the
+* OTAs. The OTA tails are plain copies, because they have too little headroom for a cascode.
 * unit sink, W=1 L=2, gm/ID about 13 at 1 uA
 XM1 reference_source ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode, same size as the OTA cascodes

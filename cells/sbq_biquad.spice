@@ -12,13 +12,14 @@ xclock clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vdd vss sbq_clkgen
 xhold vin vh p1 p1b vdd vss sbq_tgate
 
 * resonator loop
-xint1 vh vout v1 agnd p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vbn vdd vss sbq_int1
-xint2 vh v1 vout agnd p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vbn vdd vss sbq_int2
+xint1 vh vout v1 agnd p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vbn vbnc vdd vss sbq_int1
+xint2 vh v1 vout agnd p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vbn vbnc vdd vss sbq_int2
 
 * estimated wire loads
 cw1 vh vss 50f
 cw2 agnd vss 100f
 cw3 vbn vss 20f
+cw15 vbnc vss 20f
 cw4 p1 vss 50f
 cw5 p1b vss 50f
 cw6 p1e vss 50f

@@ -2,10 +2,10 @@
 
 * CC samples vout in p2 and dumps into the virtual ground in p1, so
 * v1[n] = v1[n-1] + (CC/CA) vout[n-1] - (Cg/CA) (vh[n] - vh[n-1]).
-.subckt sbq_int1 vh vout v1 agnd p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vbn vdd vss
+.subckt sbq_int1 vh vout v1 agnd p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vbn vbnc vdd vss
 
 * amplifier
-xota agnd vg v1 vbn vdd vss sbq_ota
+xota agnd vg v1 vbn vbnc vdd vss sbq_ota
 
 * capacitors: top plates on the virtual-ground side
 xcap vg v1 cc_ground cc_signal vg vh vss sbq_cap_int1

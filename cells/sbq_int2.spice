@@ -2,10 +2,10 @@
 
 * CD and CF are reset in p2 and close onto the virtual ground in p1, so
 * (1 + CF/CB) vout[n] = vout[n-1] - (CD/CB) v1[n] - (Ci/CB) (vh[n] - vh[n-1]).
-.subckt sbq_int2 vh v1 vout agnd p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vbn vdd vss
+.subckt sbq_int2 vh v1 vout agnd p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vbn vbnc vdd vss
 
 * amplifier
-xota agnd vg vout vbn vdd vss sbq_ota
+xota agnd vg vout vbn vbnc vdd vss sbq_ota
 
 * capacitors: top plates on the virtual-ground side, CD and CF share theirs
 xcap vg vout shared_ground cd_signal shared_ground cf_signal vg vh vss sbq_cap_int2

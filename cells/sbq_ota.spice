@@ -1,6 +1,6 @@
 * sbq_ota two-stage Miller OTA
 
-.subckt sbq_ota inp inn out vbn vdd vss
+.subckt sbq_ota inp inn out vbn vbnc vdd vss
 
 * input pair
 XM1 first inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; gm/ID 22, L 2
@@ -16,7 +16,8 @@ XM5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.1
 
 * second stage
 XM6 out first vdd vdd sky130_fd_pr__pfet_01v8 w=29.5 l=1 ad=8.555 as=8.555 pd=59.58 ps=59.58 ; gm/ID 15, L 1, mirror density
-XM7 out vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 ; gm/ID 13.2, L 2, eight units
+XM7 sink vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 ; gm/ID 13.2, L 2, eight units
+XM8 out vbnc sink vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 ; gm/ID 13.2, L 2, cascode at the reference's density
 
 * Miller compensation
 XRZ first zero vss sky130_fd_pr__res_high_po w=0.69 l=24.6 ; 12.1 kOhm, zero below the load pole
@@ -28,5 +29,6 @@ CW2 mirror vss 5f
 CW3 tail vss 5f
 CW4 zero vss 5f
 CW5 out vss 20f
+CW6 sink vss 3f
 
 .ends sbq_ota

@@ -35,15 +35,28 @@ def settled_from(samples, centre, band: float) -> int:
     return 0 if outside.size == 0 else int(outside[-1]) + 1
 
 
-def settle_cycles(records, centre, band: float) -> int:
-    """Periods until every record stays in its band; the latest one counts.
+def settle_cycles(records, centre, band: float, final_count: int = 4, final_limit: float = 0.05) -> int:
+    """Periods until every record stays within band of its own final value; the latest one counts.
 
-    A record that never settles gives its length plus one.
+    The final value is the mean of the last final_count samples. A record whose final value lies
+    more than final_limit from the mean centre over those samples, or that never settles, gives
+    its length plus one.
     """
     if not records:
         raise RecordError("no records")
     worst = 0
     for record in records:
-        start = settled_from(record, centre, band)
-        worst = max(worst, len(record) + 1 if start >= len(record) else start)
+        samples = np.asarray(record, dtype=float)
+        if samples.size < final_count:
+            raise RecordError(f"record of {samples.size} samples is shorter than the final window")
+        reference = np.broadcast_to(np.asarray(centre, dtype=float), samples.shape)
+        final = float(np.mean(samples[-final_count:]))
+        final_centre = float(np.mean(reference[-final_count:]))
+        start = settled_from(samples, final, band)
+
+        # Count a stuck output as never settled
+        if not np.isfinite(final_centre) or abs(final - final_centre) > final_limit or start >= samples.size:
+            worst = max(worst, samples.size + 1)
+        else:
+            worst = max(worst, start)
     return worst

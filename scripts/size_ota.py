@@ -126,7 +126,8 @@ def main():
     # Read the unit sink at its 1 uA point
     unit = load_table("nfet_01v8", 1, UNIT_LENGTH)
     unit_row = min(unit, key=lambda row: abs(row["id"] - UNIT_CURRENT))
-    gds7 = sink_current * unit_row["gmid"] / unit_row["gmgds"]
+    # Cascode the sink, which divides its output conductance by the cascode's own gain
+    gds7 = sink_current * unit_row["gmid"] / unit_row["gmgds"] ** 2
 
     # Place the Miller capacitor for the unity-gain target
     miller = gm1 / (2 * math.pi * UGF_TARGET_HZ)
@@ -155,6 +156,7 @@ def main():
     print(device_line("M5", "nfet_01v8", TAIL_UNITS, UNIT_LENGTH, unit_row["gmid"], TAIL_UNITS))
     print(device_line("M6", "pfet_01v8", driver_width, MIRROR_LENGTH, mirror["gmid"]))
     print(device_line("M7", "nfet_01v8", SINK_UNITS, UNIT_LENGTH, unit_row["gmid"], SINK_UNITS))
+    print(device_line("M8", "nfet_01v8", SINK_UNITS, UNIT_LENGTH, unit_row["gmid"], SINK_UNITS))
     print(f"CC kind=cap_mim_m3_1 w={side:g} l={side:g} c={miller * 1e12:.2f}p")
     print(f"RZ kind=res_high_po w={POLY_WIDTH:g} l={resistor_length:g} r={nulling / 1e3:.1f}k")
 

@@ -6,13 +6,13 @@ vsense vdd vdd_ota 0
 vground agnd_source 0 {vagnd}
 rground agnd_source agnd 1k
 
-* bias reference, one unit device
-ibias vdd vbn 1u
-XMREF vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bias cell
+ibias vdd ibias 1u
+xbias ibias vbn vbnc vdd 0 sbq_bias
 
 * device under test with a dc servo on inn
 vinput inp agnd dc 0 ac 1
-XDUT inp inn out vbn vdd_ota 0 sbq_ota
+XDUT inp inn out vbn vbnc vdd_ota 0 sbq_ota
 rservo out inn 1g
 cservo inn agnd 1
 cload out 0 10p

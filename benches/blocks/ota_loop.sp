@@ -6,12 +6,12 @@ sbq_ota loop gain in the four integrator configurations
 vsupply vdd 0 {vdd}
 vground agnd_source 0 {vagnd}
 
-* Each configuration has its own agnd resistor and bias diode so the four loops do not couple.
+* Each configuration has its own agnd resistor and bias cell so the four loops do not couple.
 * OTA1 in p1
 rground1 agnd_source agnd1 1k
-ibias1 vdd vbn1 1u
-XMREF1 vbn1 vbn1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOTA1 agnd1 inn1 out1 vbn1 vdd 0 sbq_ota
+ibias1 vdd ibias1 1u
+xbias1 ibias1 vbn1 vbnc1 vdd 0 sbq_bias
+XOTA1 agnd1 inn1 out1 vbn1 vbnc1 vdd 0 sbq_ota
 vprobe1 out1 ret1 dc 0 ac 0
 iprobe1 0 ret1 dc 0 ac 0
 ca1 ret1 inn1 6p
@@ -24,9 +24,9 @@ cd1 plate1 0 7.5p
 
 * OTA1 in p2
 rground2 agnd_source agnd2 1k
-ibias2 vdd vbn2 1u
-XMREF2 vbn2 vbn2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOTA2 agnd2 inn2 out2 vbn2 vdd 0 sbq_ota
+ibias2 vdd ibias2 1u
+xbias2 ibias2 vbn2 vbnc2 vdd 0 sbq_bias
+XOTA2 agnd2 inn2 out2 vbn2 vbnc2 vdd 0 sbq_ota
 vprobe2 out2 ret2 dc 0 ac 0
 iprobe2 0 ret2 dc 0 ac 0
 ca2 ret2 inn2 6p
@@ -39,9 +39,9 @@ cwire2 ret2 0 0.2p
 
 * OTA2 in p1
 rground3 agnd_source agnd3 1k
-ibias3 vdd vbn3 1u
-XMREF3 vbn3 vbn3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOTA3 agnd3 inn3 out3 vbn3 vdd 0 sbq_ota
+ibias3 vdd ibias3 1u
+xbias3 ibias3 vbn3 vbnc3 vdd 0 sbq_bias
+XOTA3 agnd3 inn3 out3 vbn3 vbnc3 vdd 0 sbq_ota
 vprobe3 out3 ret3 dc 0 ac 0
 iprobe3 0 ret3 dc 0 ac 0
 cb3 ret3 inn3 6p
@@ -55,9 +55,9 @@ cvout3 ret3 0 2p
 
 * OTA2 in p2
 rground4 agnd_source agnd4 1k
-ibias4 vdd vbn4 1u
-XMREF4 vbn4 vbn4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOTA4 agnd4 inn4 out4 vbn4 vdd 0 sbq_ota
+ibias4 vdd ibias4 1u
+xbias4 ibias4 vbn4 vbnc4 vdd 0 sbq_bias
+XOTA4 agnd4 inn4 out4 vbn4 vbnc4 vdd 0 sbq_ota
 vprobe4 out4 ret4 dc 0 ac 0
 iprobe4 0 ret4 dc 0 ac 0
 cb4 ret4 inn4 6p
