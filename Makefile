@@ -1,6 +1,7 @@
 # shiftlessbiquad daily calls
 
 CONFIG := signoff/shiftlessbiquad.toml
+CORE := signoff/sbq_int2.toml
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -12,7 +13,7 @@ TEMP ?=
 corner_of = $(or $(filter tt ss_cold ff_hot,$(1)),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(1))
 at = $(if $(VDD),--at vdd=$(VDD) --at vagnd=$(shell python3 -c 'print($(VDD) / 2)'),) $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: setup test typical datasheet ringdown corners mismatch stability power startup caps gmid sizes pytest signoff clean
+.PHONY: setup gds layout png test typical datasheet ringdown corners mismatch stability power startup caps gmid sizes pytest signoff clean
 
 setup: $(VENV)/.done
 
@@ -22,9 +23,26 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # CI's test command
-test: setup
+test: setup gds
 	$(VENV)/bin/python -m pytest -q tests
-	signoff run $(CONFIG); status=$$?; echo "pending rows:"; cat signoff/pending; exit $$status
+	signoff run $(CONFIG); first=$$?; signoff run $(CORE); second=$$?; \
+	echo "pending rows:"; cat signoff/pending; [ $$first -eq 0 ] && [ $$second -eq 0 ]
+
+# drawn core and the schematic that LVS reads, without the estimated wire loads
+gds: build/gds/sbq_int2.gds build/lvs/sbq_int2.spice
+
+build/gds/sbq_int2.gds: scripts/layout_int2.py $(VENV)/.done
+	$(VENV)/bin/python scripts/layout_int2.py $@
+
+build/lvs/sbq_int2.spice: cells/sbq_int2.spice cells/sbq_ota.spice cells/sbq_tgate.spice cells/sbq_cap_int2.spice
+	mkdir -p build/lvs
+	sed '/^[cC]/d' $^ > $@
+
+layout: gds
+	signoff run $(CORE)
+
+png: gds
+	$(VENV)/bin/python scripts/layout_png.py build/gds/sbq_int2.gds doc/img/sbq_int2_layout.png
 
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
@@ -60,4 +78,4 @@ sizes: gmid
 	python3 scripts/size_ota.py
 
 clean:
-	rm -rf build/signoff build/gmid
+	rm -rf build/signoff build/gmid build/gds build/lvs build/magic

@@ -21,7 +21,7 @@ XM8 out vbnc sink vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=1.16 as=1.45 pd=10
 
 * Miller compensation
 XRZ first zero vss sky130_fd_pr__res_high_po w=0.69 l=24.6 ; 12.1 kOhm, zero below the load pole
-XCC zero out sky130_fd_pr__cap_mim_m3_1 w=59 l=59 ; 7.00 pF for 0.75 MHz unity gain
+XCC zero out sky130_fd_pr__cap_mim_m3_1 w=59 l=59 ; 7.00 pF for 0.75 MHz unity gain, drawn as four 29.5 um units
 
 * estimated wire loads
 CW1 first vss 10f

@@ -54,7 +54,7 @@ Plan review
      - moderate
      - The crossings list holds ss 105 C 1.62 V, ff -40 C 1.98 V, ff 105 C 1.62 V, ss with low
        capacitors and ff with high capacitors.
-     - not run yet; listed in signoff/pending.
+     - ``make crossings``, recorded in doc/corners.md.
    * - With 0.35 pF units, kT/C alone is 264 uV rms at ff_hot, so the 300 uV noise row fails with any
        OTA noise.
      - moderate
@@ -72,7 +72,8 @@ Plan review
    * - Coupling from v1 to the virtual ground of OTA2 adds damping of about -0.35% in Q per fF.
      - minor
      - The virtual ground of OTA2 is routed away from v1 and vout, or shielded.
-     - ring-down on the extracted sbq_int2, not built yet; listed in signoff/pending.
+     - ring-down on the extracted sbq_int2 in signoff/sbq_int2.toml. The extracted coupling from
+       the signal-side nets to vg is at most 0.33 fF (cd_signal), and v1 has none.
 
 Cases from reading the plan
 ---------------------------
@@ -90,7 +91,8 @@ Cases from reading the plan
      - serious
      - The configuration of the drawn sbq_int2 holds f0 and Q from its ring-down at every corner,
        and both over the mismatch samples.
-     - not built yet (the core is not drawn); the rule stands in the pending row of the layout.
+     - signoff/sbq_int2.toml: f0 and Q of the ring-down on the extracted sbq_int2 at every corner
+       and over 10 mismatch samples, run by CI.
    * - The clk level that gives p2 was not stated. With the bench sampling in p1, f0, Q and the
        gain at f0 barely move, but the zero at z = -1 is lost (3.8 kHz rises from -36 to -21 dB).
      - moderate
@@ -98,3 +100,52 @@ Cases from reading the plan
        as the port table states. Every transient bench samples at the middle of the p2 that the
        clock generator makes, and fails when clk is high at a sample.
      - ``tests/test_bench.py``: a record with the clock level swapped fails.
+
+Review of the first landing
+---------------------------
+
+The built circuit and the plan for the drawn core were read once more against the specification.
+Each case below has its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 30 27
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With the drawn sbq_int2 as a layout key in the models configuration, every f0 and Q figure
+       there would be extracted and the schematic half of those rows judged by no run. Stripping the
+       wire loads for LVS would also take them out of every schematic run.
+     - serious
+     - The models configuration has no layout key and keeps simulating the schematic core with its
+       wire loads. signoff/sbq_int2.toml judges the extracted core. LVS reads the simulation
+       schematics with the wire-load lines filtered out under build/lvs at build time.
+     - both configurations in CI: f0 and Q at every corner and over 10 mismatch samples on the
+       schematic (shiftlessbiquad) and on the extracted core (sbq_int2).
+   * - A start-up figure counted against each output's own final value takes an OTA stuck at a rail
+       as settled in 0 periods.
+     - serious
+     - A final value more than 50 mV from agnd counts as never settled (record length plus one).
+     - ``tests/test_figures.py``: records stuck at 1.7 V and at 0 V, in both orders, give the
+       length plus one; startup bench at every corner and over mismatch (``make mismatch``).
+   * - A band of 0.3 V around agnd can't tell a settled filter from one still ringing at 290 mV.
+     - moderate
+     - Both outputs must stay within 10 mV of their own final values (the mean of the last four
+       samples).
+     - ``tests/test_figures.py``: ringing of 290 mV is not settled; startup bench at every corner.
+   * - sbq_bias makes vbnc and nothing used it, while its comment said the OTAs held cascoded
+       copies. Plain copies carry 1.02 to 1.08 uA for 1 uA.
+     - moderate
+     - The second-stage sink of sbq_ota is a cascoded copy from vbnc. The tail stays a plain copy,
+       and the comment in sbq_bias says so.
+     - ota_ac, ota_swing and ota_loop block benches at three corners and at the crossings
+       (``make crossings``); stability bench at every corner.
+   * - Coupling from v1 or cf_signal to the shared CD and CF top plate moves Q as coupling to vg
+       does, and the model has no term for it, so a model compared with the extracted core could
+       miss by 5.5% while the core meets its row.
+     - moderate
+     - shared_ground is kept from the signal nets like vg, cf_signal leaves the array on met3 by
+       the shortest way, and the model is compared with the schematic transistors.
+     - extracted Q at every corner and over mismatch in signoff/sbq_int2.toml.

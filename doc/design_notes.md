@@ -53,3 +53,45 @@ The first power bench read the agnd error at the mid-swing of each early edge an
 That is the charge that the opening switches inject themselves, which decays through the 1 kOhm
 source within 2 ns. The figure that matters is the error left from earlier edges when a plate
 starts to open, so the bench reads it 2 ns ahead of the mid-swing (below 0.1 uV at tt).
+
+## Plain sink copies in the OTAs
+
+sbq_bias made the cascode gate vbnc, but every OTA copied vbn alone, so each copy carried between
+1.02 and 1.08 uA for 1 uA depending on its drain voltage, and the output stage of each OTA had
+the output resistance of a single long device. The second-stage sink of sbq_ota is now a
+cascoded pair (XM7 from vbn, XM8 from vbnc, each eight 1 um fingers). The DC gain rose from about
+84 dB to 93.3 to 94.0 dB over the three corners, and with the output at agnd - 0.4 V the sink keeps
+57 mV and the cascode 124 mV above saturation at ss_cold (ota_swing bench). The tail stays a plain
+copy, because a cascode there would take the 41 mV that the tail has left at ss_cold.
+
+## Start-up counted inside a wide band
+
+The start-up figure first counted periods until both OTA outputs stayed within 0.3 V of agnd, which
+a filter still ringing at 290 mV would pass. It now counts periods until both outputs stay within
+10 mV of their own final values (the mean of the last four samples), and a final value more than
+50 mV from agnd counts as never settled, so a stuck amplifier or a dead clock can't pass. With rst
+held through the ramp and two periods after, the kick at its release is below 1 mV at every corner,
+so the figure is 0 periods at tt, ss_cold and ff_hot (startup bench).
+
+## Miller capacitor larger than a drawable unit
+
+Magic's MIM generator stops at 30 um a side, so the 59 um x 59 um Miller capacitor of sbq_ota is
+drawn as four 29.5 um units in parallel. LVS merges them by area (3481 um2), so the schematic keeps
+one device. The extraction adds about 0.31 pF between out and zero at the capacitor's plate edges,
+which lowers the unity-gain frequency of the drawn OTA by about 4% (0.699 MHz against 0.734 MHz at
+tt in the ota_ac bench) and raises its phase margin slightly.
+
+## Finger count against unit copies in the sinks
+
+The schematic writes the OTA sinks as one device with nf fingers (w=8 nf=8). At ss_cold the model
+gives that device about 5% more current than eight separate 1 um fingers, which is what the layout
+draws and what the extraction gives (10.96 uA against 11.53 uA of OTA current at ss_cold). Both are
+inside the 12 uA budget, and the schematic is kept as it is, so the figures of the schematic rows
+at ss_cold are slightly pessimistic in current.
+
+## Virtual ground left open in the first assembly
+
+In the first assembly of sbq_int2 the met4 drops from the top-plate buses were sized from the
+dummy row and ended about 18 um short of the buses, so the switches and the OTA input on vg and
+shared_ground formed nets apart from the capacitor plates, and LVS reported unmatched nets. Each
+drop now reaches into its bus, up to the lowest row that holds its capacitor.
