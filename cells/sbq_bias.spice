@@ -18,8 +18,9 @@ XM3 mirror_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd
 XM4 mirror_gate mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1:1 copy of XM4
 XM5 vbnc mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* weak diode, W/L 1/16 puts vbnc about 0.2 V above the cascode gate drive
-XM6 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak diode, W/L 1/13 splits the headroom so that the sink and its cascode both stay saturated
+* with the OTA output at agnd - 0.4 V from -40 to 105 C at 1.62 V
+XM6 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Filter the vbn line
 * The OTA tails see switching kickback, so vbn is fed through a 50 kOhm, 0.2 pF low-pass (16 MHz)

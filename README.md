@@ -23,30 +23,41 @@ agnd ---->| analog ground: switch plates and OTA inputs                     |
 
 ## Results
 
-Every figure below was printed by `make test`, which runs `signoff run signoff/shiftlessbiquad.toml`
-as CI does, on the schematic netlists (no block is drawn yet) with the kit's models. The corners
-are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C,
-low R and C).
+Every figure below was printed by the two sign-off runs of `make test`, as CI runs them, with the
+kit's models. `signoff run signoff/shiftlessbiquad.toml` judges every row on the schematic
+netlists with their estimated wire loads. `signoff run signoff/sbq_int2.toml` judges f0 and Q again
+with the second integrator sbq_int2 drawn and extracted (capacitance only) and every other block as
+its schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and
+ff_hot (ff, 1.98 V, 105 C, low R and C).
 
-| Row of the specification | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Pole frequency by ring-down (Hz) | 1616.67 to 1649.33 | 1633.3 | 1633.5 | 1633.1 | ringdown |
-| Pole frequency, 10 mismatch samples at tt (Hz) | 1616.67 to 1649.33 | 1633.1 to 1633.6 | | | ringdown |
-| Pole Q by ring-down | 14.4 to 17.6 | 16.006 | 16.008 | 16.002 | ringdown |
-| Pole Q, 10 mismatch samples at tt | 14.4 to 17.6 | 16.003 to 16.024 | | | ringdown |
-| Gain at the fitted f0, 50 mV tone (dB) | 9.0 to 11.0 | 10.02 | 10.03 | 10.01 | tone |
-| OTA phase margin, worst of four (deg) | at least 60 | 76.1 | 87.4 | 70.9 | stability |
-| Start-up, periods after the supply ramp | at most 8 | 0 | 0 | 0 | startup |
-| Supply power (uW) | at most 90 | 47.8 | | | power |
-| Model f0 and Q against the transistors | 0.5% and 5% | not built yet | | | model |
-| Output noise, 0 to 4 kHz (stretch) | 300 uV rms | not built yet | | | noise |
+| Row of the specification | Limit | Netlist | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| Pole frequency by ring-down (Hz) | 1616.67 to 1649.33 | schematic | 1633.46 | 1633.64 | 1633.27 | ringdown |
+| | | sbq_int2 extracted | 1632.56 | 1632.84 | 1632.25 | ringdown |
+| Pole frequency, 10 mismatch samples at tt (Hz) | 1616.67 to 1649.33 | schematic | 1633.2 to 1633.6 | | | ringdown |
+| | | sbq_int2 extracted | 1632.3 to 1632.7 | | | ringdown |
+| Pole Q by ring-down | 14.4 to 17.6 | schematic | 16.027 | 16.030 | 16.022 | ringdown |
+| | | sbq_int2 extracted | 16.143 | 16.132 | 16.155 | ringdown |
+| Pole Q, 10 mismatch samples at tt | 14.4 to 17.6 | schematic | 16.023 to 16.033 | | | ringdown |
+| | | sbq_int2 extracted | 16.140 to 16.147 | | | ringdown |
+| Gain at the fitted f0, 50 mV tone (dB) | 9.0 to 11.0 | schematic | 10.03 | 10.05 | 10.02 | tone |
+| OTA phase margin, worst of four (deg) | at least 60 | schematic | 74.4 | 85.9 | 69.2 | stability |
+| Start-up, periods after the supply ramp | at most 8 | schematic | 0 | 0 | 0 | startup |
+| Supply power (uW) | at most 90 | schematic | 45.6 | | | power |
+| Model f0 and Q against the transistors | 0.5% and 5% | | not built yet | | | model |
+| Output noise, 0 to 4 kHz (stretch) | 300 uV rms | | not built yet | | | noise |
 
-The verdict of that run is SIGNOFF OPEN, because the model rows are not built yet and stand in
-signoff/pending with the other parts still to come.
+The verdict of the schematic run is SIGNOFF OPEN, because the model rows are not built yet and
+stand in signoff/pending. The run of the drawn core ends with SIGNOFF PASS: zero DRC errors in
+Magic and KLayout, an LVS match, and every f0 and Q row met.
 
-One ring-down at tt (55 clock periods with the time step capped at 0.5 us) takes 41 s of CPU time
-on one thread. On 8 cores the spec check of `signoff run` took 191 s, and the whole of .ci/run
-took 224 s of wall time from a clean clone.
+The drawn sbq_int2 measures 244.75 um x 170.80 um (41803 um2), most of it the capacitor array of
+30 units inside its ring of dummies. Its layout is in [doc/img/sbq_int2_layout.png](doc/img/sbq_int2_layout.png),
+drawn by `make png`.
+
+One ring-down of the filter with the extracted sbq_int2 at tt (55 clock periods with the time step
+capped at 0.5 us) takes 60 s of CPU time on one thread (`signoff sim signoff/sbq_int2.toml ringdown
+--corner tt --samples 0`). CI_WALL_TIME
 
 The curves and block figures are in the [datasheet](doc/datasheet.md). The
 [design review](doc/design_review.rst) lists the cases that the plan was checked against, and the
@@ -69,13 +80,15 @@ The curves and block figures are in the [datasheet](doc/datasheet.md). The
 The project needs the machine's own sign-off command `signoff`, which judges every row of the
 specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every
 failure is on the pending list, signoff/pending. You also need ngspice 45 with the SKY130 kit under
-$PDK_ROOT, Python 3.11 with venv, and make. The Python packages (numpy, scipy, pytest and
-matplotlib) are installed into build/venv by the make targets.
+$PDK_ROOT, Magic (its sky130 device generators draw the transistors, resistor and Miller capacitor
+of sbq_int2), Python 3.11 with venv, and make. signoff runs KLayout and netgen itself. The Python
+packages (numpy, scipy, pytest, matplotlib and gdstk) are installed into build/venv by the make
+targets.
 
 On a fresh machine these two commands do all of the set-up:
 
     make typical    # the ring-down, tone and stability benches at tt
-    make test       # pytest, then signoff run on signoff/shiftlessbiquad.toml, then the pending list
+    make test       # pytest, the layout of sbq_int2, both sign-off runs, then the pending list
 
 `make test` is the test command that CI runs.
 
@@ -83,8 +96,12 @@ On a fresh machine these two commands do all of the set-up:
 |---|---|
 | `make ringdown CORNER=ss VDD=1.62 TEMP=-40` | f0, Q and peak gain at one corner, each marked with its netlist |
 | `make corners` | every transient bench at tt, ss_cold and ff_hot |
-| `make mismatch` | the ring-down over the 10 fixed-seed mismatch samples at tt |
+| `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges, into doc/corners.md |
+| `make mismatch` | the ring-down, tone and start-up over 10 fixed-seed mismatch samples at each corner, into doc/corners.md |
 | `make stability CORNER=ff` | the four OTA phase margins at one corner |
+| `make gds` | draws sbq_int2 into build/gds and writes the schematic that LVS reads into build/lvs |
+| `make layout` | `make gds`, then `signoff run signoff/sbq_int2.toml` (DRC, LVS, extraction, ring-down) |
+| `make png` | the layout picture doc/img/sbq_int2_layout.png |
 | `make datasheet` | the datasheet curves from the records of `make typical` |
 | `make caps` | types out the capacitor arrays again from scripts/gen_caps.py |
 | `make sizes` | builds the gm/ID tables and prints the OTA sizes |
@@ -99,6 +116,6 @@ run with `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`.
 | cells | one hand-written SPICE subcircuit a block; the capacitor arrays are typed out by scripts/gen_caps.py |
 | benches | the sign-off benches (ngspice decks, post scripts and command benches) and benches/blocks |
 | sbq | the measurement code: record reading, the ring-down and tone fits, figures |
-| scripts | gm/ID tables, OTA sizing, the capacitor array generator, the datasheet curves |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| tests | pytest tests; tests/cases holds the records the project wrote for them |
+| scripts | gm/ID tables, OTA sizing, the capacitor array generator, the layout of sbq_int2, the datasheet curves, the corner report |
+| signoff | the two sign-off configurations, the locked limits and the pending list |
+| tests | pytest tests; tests/cases holds the records the project wrote for them, tests/faults the planted faults |

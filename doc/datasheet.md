@@ -71,10 +71,10 @@ printed by `make test`.
 
 | Phase margin (deg) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| OTA1, clocks held in p1 | 84.8 | 94.5 | 82.1 |
-| OTA1, clocks held in p2 | 92.2 | 100.2 | 87.0 |
-| OTA2, clocks held in p1 | 89.3 | 99.2 | 86.2 |
-| OTA2, clocks held in p2 | 76.1 | 87.4 | 70.9 |
+| OTA1, clocks held in p1 | 84.0 | 93.7 | 81.3 |
+| OTA1, clocks held in p2 | 91.3 | 99.4 | 86.3 |
+| OTA2, clocks held in p1 | 88.7 | 98.7 | 85.6 |
+| OTA2, clocks held in p2 | 74.4 | 85.9 | 69.2 |
 
 ## Blocks
 
@@ -84,17 +84,20 @@ CORNER`.
 ### sbq_ota
 
 Two-stage Miller OTA with an NMOS input pair in weak inversion (W=16, L=2, gm/ID 22), a PMOS mirror
-load, a PMOS common-source second stage and a nulling resistor of 12.1 kOhm in series with the
-7.0 pF Miller capacitor. scripts/size_ota.py prints its sizes from the gm/ID tables that
+load, a PMOS common-source second stage with a cascoded NMOS sink (XM7 from vbn, XM8 from vbnc),
+and a nulling resistor of 12.1 kOhm in series with the 7.0 pF Miller capacitor. The tail is a plain
+copy of vbn, because a cascode there would take the 41 mV that it has left at ss_cold. scripts/size_ota.py prints its sizes from the gm/ID tables that
 scripts/gmid_tables.py builds, and tests/test_ota_sizes.py holds the cell to them.
 
 | Figure | Budget | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| DC gain (dB) | 75 at tt, 70 at every corner | 84.4 | 83.8 | 84.0 | ota_ac |
-| Unity-gain frequency, 12 pF load (MHz) | at least 0.5 | 0.68 | 0.76 | 0.62 | ota_ac |
-| Gain with the output at agnd +-0.4 V (dB) | 70 | 83.3 | 82.5 | 83.0 | ota_swing |
-| Supply current (uA) | at most 12 at tt | 11.0 | 11.4 | 10.7 | ota_ac |
-| Tail drain-source voltage above saturation (mV) | positive | 160 | 47 | 280 | ota_ac |
+| DC gain (dB) | 75 at tt, 70 at every corner | 94.0 | 93.6 | 93.3 | ota_ac |
+| Unity-gain frequency, 12 pF load (MHz) | at least 0.5 | 0.72 | 0.81 | 0.64 | ota_ac |
+| Gain with the output at agnd + 0.4 V (dB) | 70 | 90.0 | 89.0 | 89.7 | ota_swing |
+| Gain with the output at agnd - 0.4 V (dB) | 70 | 95.1 | 94.4 | 94.6 | ota_swing |
+| Sink and cascode above saturation, output at agnd - 0.4 V (mV) | positive | 81, 152 | 57, 124 | 109, 178 | ota_swing |
+| Supply current (uA) | at most 12 at tt | 11.05 | 11.53 | 10.62 | ota_ac |
+| Tail drain-source voltage above saturation (mV) | positive | 154 | 41 | 275 | ota_ac |
 
 ### sbq_tgate
 
@@ -129,8 +132,20 @@ Typed out by scripts/gen_caps.py, one cap_mim_m3_1 instance a unit and one small
 fraction. At tt the ratios c, d, f, i and g are within 4 ppm of the plan (caps bench). At ss_cold
 and ff_hot the model's edge growth changes, so i and g move by about 0.14% and c by 0.02%.
 
+## Layout of sbq_int2
+
+![Layout of sbq_int2](img/sbq_int2_layout.png)
+
+sbq_int2 is drawn by scripts/layout_int2.py (`make gds`) and measures 244.75 um x 170.80 um. The
+capacitor array holds CB (12 units), CD (15), CF (1) and Ci (one unit and one of 11.69 um x
+12.20 um) in common centroid, with CF at the centre and CB and CD interleaved, inside a ring of
+dummy units on agnd. The top plates lift to met5 straps and leave the array on its east side, and
+the gaps between them are filled with agnd met4. OTA2 sits east of the array with its Miller
+capacitor drawn as four 29.5 um units. The seven switches sit in a row under the array, with the
+v1 and signal-plate switches at the west end and the vg and shared_ground switches at the east end,
+and the clock lines run under the switch row. In the extracted netlist v1 has no coupling to vg or
+shared_ground, and cd_signal has 0.33 fF to vg (`signoff extract signoff/sbq_int2.toml sbq_int2`).
+
 ## Not run yet
 
-The real-number model, the noise estimate, the drawn and extracted core, the planted faults and the
-crossings of the ranges outside the three corners are not built or run yet. They stand in
-signoff/pending.
+The real-number model and the noise estimate are not built yet. They stand in signoff/pending.
