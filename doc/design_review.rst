@@ -140,8 +140,9 @@ Each case below has its test or run.
      - moderate
      - The second-stage sink of sbq_ota is a cascoded copy from vbnc. The tail stays a plain copy,
        and the comment in sbq_bias says so.
-     - ota_ac, ota_swing and ota_loop block benches at three corners and at the crossings
-       (``make crossings``); stability bench at every corner.
+     - rows ota_sink_saturation and ota_cascode_saturation of signoff/shiftlessbiquad.toml
+       (ota_swing at -40 C and 105 C at every corner); ota_ac, ota_swing and ota_loop at the
+       crossings (``make crossings``); stability bench at every corner.
    * - Coupling from v1 or cf_signal to the shared CD and CF top plate moves Q as coupling to vg
        does, and the model has no term for it, so a model compared with the extracted core could
        miss by 5.5% while the core meets its row.

@@ -45,7 +45,7 @@ def main() -> int:
     axes.set_title(f"{top.name}, {x1 - x0:.1f} um x {y1 - y0:.1f} um")
     axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=8)
     figure.tight_layout()
-    figure.savefig(target)
+    figure.savefig(target, metadata={"Software": "scripts/layout_png.py (make png)"})
     print(f"layout_png: wrote {target}")
     return 0
 

@@ -32,20 +32,25 @@ ff_hot (ff, 1.98 V, 105 C, low R and C).
 
 | Row of the specification | Limit | Netlist | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Pole frequency by ring-down (Hz) | 1616.67 to 1649.33 | schematic | 1633.46 | 1633.64 | 1633.27 | ringdown |
-| | | sbq_int2 extracted | 1632.56 | 1632.84 | 1632.25 | ringdown |
+| Pole frequency by ring-down (Hz) | 1616.67 to 1649.33 | schematic | 1633.5 | 1633.6 | 1633.3 | ringdown |
+| | | sbq_int2 extracted | 1632.6 | 1632.8 | 1632.2 | ringdown |
 | Pole frequency, 10 mismatch samples at tt (Hz) | 1616.67 to 1649.33 | schematic | 1633.2 to 1633.6 | | | ringdown |
 | | | sbq_int2 extracted | 1632.3 to 1632.7 | | | ringdown |
-| Pole Q by ring-down | 14.4 to 17.6 | schematic | 16.027 | 16.030 | 16.022 | ringdown |
+| Pole Q by ring-down | 14.4 to 17.6 | schematic | 16.026 | 16.029 | 16.022 | ringdown |
 | | | sbq_int2 extracted | 16.143 | 16.132 | 16.155 | ringdown |
-| Pole Q, 10 mismatch samples at tt | 14.4 to 17.6 | schematic | 16.023 to 16.033 | | | ringdown |
-| | | sbq_int2 extracted | 16.140 to 16.147 | | | ringdown |
+| Pole Q, 10 mismatch samples at tt | 14.4 to 17.6 | schematic | 16.022 to 16.032 | | | ringdown |
+| | | sbq_int2 extracted | 16.139 to 16.146 | | | ringdown |
 | Gain at the fitted f0, 50 mV tone (dB) | 9.0 to 11.0 | schematic | 10.03 | 10.05 | 10.02 | tone |
-| OTA phase margin, worst of four (deg) | at least 60 | schematic | 74.4 | 85.9 | 69.2 | stability |
+| OTA phase margin, worst of four (deg) | at least 60 | schematic | 74.3 | 85.9 | 69.1 | stability |
 | Start-up, periods after the supply ramp | at most 8 | schematic | 0 | 0 | 0 | startup |
-| Supply power (uW) | at most 90 | schematic | 45.6 | | | power |
+| Supply power (uW) | at most 90 | schematic | 45.8 | | | power |
 | Model f0 and Q against the transistors | 0.5% and 5% | | not built yet | | | model |
 | Output noise, 0 to 4 kHz (stretch) | 300 uV rms | | not built yet | | | noise |
+
+Two rows of the project's own hold the headroom of the OTA's cascoded sink, with the output at
+agnd - 0.4 V, at -40 C and at 105 C at each corner, because `make crossings` once found the cascode
+out of saturation at ss, 105 C and 1.62 V. The least margin is 30 mV for the sink (ss_cold, -40 C)
+and 24 mV for the cascode (ss_cold moved to 105 C).
 
 The verdict of the schematic run is SIGNOFF OPEN, because the model rows are not built yet and
 stand in signoff/pending. The run of the drawn core ends with SIGNOFF PASS: zero DRC errors in
@@ -59,7 +64,9 @@ One ring-down of the filter with the extracted sbq_int2 at tt (55 clock periods 
 capped at 0.5 us) takes 60 s of CPU time on one thread (`signoff sim signoff/sbq_int2.toml ringdown
 --corner tt --samples 0`). CI_WALL_TIME
 
-The curves and block figures are in the [datasheet](doc/datasheet.md). The
+The curves and block figures are in the [datasheet](doc/datasheet.md), and the block figures at
+the crossings of the ranges and the filter figures over mismatch at every corner are in
+[doc/corners.md](doc/corners.md). The
 [design review](doc/design_review.rst) lists the cases that the plan was checked against, and the
 [design notes](doc/design_notes.md) keep each failure met on the way with its fix.
 

@@ -34,28 +34,26 @@ positive here, so that a device leaving saturation shows up before the gain fall
 
 | Block | Bench | Figure | ss_hot | ff_cold | ff_hot_low_supply | ss_low_rc | ff_high_rc | Budget | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| sbq_ota | ota_ac | DC gain (dB) | 91.359 | 95.874 | 91.123 | 91.359 | 91.123 | at least 70 | pass |
-| sbq_ota | ota_ac | Unity-gain frequency, 12 pF p1 load (MHz) | 0.59447 | 0.85 | 0.5621 | 0.6562 | 0.51248 | at least 0.5 | pass |
-| sbq_ota | ota_ac | Open-loop phase margin, 10 pF load (deg) | 73.091 | 77.644 | 72.269 | 68.126 | 76.789 | at least 60 (target 65) | pass |
-| sbq_ota | ota_ac | Supply current (uA) | 11.441 | 10.533 | 10.564 | 11.441 | 10.564 | at most 12 | pass |
-| sbq_ota | ota_ac | Tail drain-source voltage above saturation (mV) | 86.553 | 226.41 | 126.38 | 86.553 | 126.38 | positive | pass |
-| sbq_ota | ota_loop | Phase margin with integrator load, worst of four (deg) | 73.866 | 77.76 | 73.155 | 69.285 | 77.344 | at least 60 (target 65) | pass |
-| sbq_ota | ota_swing | Gain with the output at agnd+0.4 V (dB) | 86.327 | 92.539 | 86.171 | 86.327 | 86.171 | at least 70 | pass |
-| sbq_ota | ota_swing | Gain with the output at agnd-0.4 V (dB) | 86.386 | 96.918 | 88.519 | 86.386 | 88.519 | at least 70 | pass |
-| sbq_ota | ota_swing | Sink and cascode above saturation, output at agnd-0.4 V (mV) | -15.546 | 70.338 | 6.616 | -15.546 | 6.616 | positive | miss at ss_hot, ss_low_rc |
+| sbq_ota | ota_ac | DC gain (dB) | 91.158 | 95.595 | 90.957 | 91.158 | 90.957 | at least 70 | pass |
+| sbq_ota | ota_ac | Unity-gain frequency, 12 pF p1 load (MHz) | 0.60033 | 0.86055 | 0.56801 | 0.66255 | 0.51796 | at least 0.5 | pass |
+| sbq_ota | ota_ac | Open-loop phase margin, 10 pF load (deg) | 72.933 | 77.555 | 72.127 | 67.928 | 76.687 | at least 60 (target 65) | pass |
+| sbq_ota | ota_ac | Supply current (uA) | 11.475 | 10.589 | 10.606 | 11.475 | 10.606 | at most 12 | pass |
+| sbq_ota | ota_ac | Tail drain-source voltage above saturation (mV) | 85.185 | 225.27 | 125.08 | 85.185 | 125.08 | positive | pass |
+| sbq_ota | ota_loop | Phase margin with integrator load, worst of four (deg) | 73.719 | 77.675 | 73.025 | 69.103 | 77.248 | at least 60 (target 65) | pass |
+| sbq_ota | ota_swing | Gain with the output at agnd+0.4 V (dB) | 86.204 | 92.388 | 86.061 | 86.204 | 86.061 | at least 70 | pass |
+| sbq_ota | ota_swing | Gain with the output at agnd-0.4 V (dB) | 87.888 | 96.505 | 89.669 | 87.888 | 89.669 | at least 70 | pass |
+| sbq_ota | ota_swing | Sink and cascode above saturation, output at agnd-0.4 V (mV) | 23.608 | 43.419 | 44.162 | 23.608 | 44.162 | positive | pass |
 | sbq_tgate | tgate_ron | On-resistance over agnd +-0.25 V, largest (kOhm) | 3.4574 | 1.195 | 2.0641 | 3.4574 | 2.0641 | at most 10 | pass |
 | sbq_clkgen | clkgen | Gap between any p1 and any p2 line (ns) | 17.355 | 6.8586 | 12.554 | 17.355 | 12.554 | at least 5 | pass |
 | sbq_clkgen | clkgen | Early edge ahead of its phase (ns) | 8.3451 | 3.2108 | 6.0528 | 8.3451 | 6.0528 | at least 2 | pass |
 | sbq_clkgen | clkgen | Edges at the switch gates, 10 to 90% (ns) | 0.4336 | 0.29155 | 0.3617 | 0.4336 | 0.3617 | at most 2 | pass |
 | sbq_clkgen | clkgen | Supply current, average (uA) | 0.044031 | 0.015514 | 1.0086 | 0.044031 | 1.0086 | at most 2 | pass |
-| sbq_bias | bias | Supply current with the bench current (uA) | 3.1215 | 3.2765 | 3.1649 | 3.1215 | 3.1649 | at most 4 | pass |
+| sbq_bias | bias | Supply current with the bench current (uA) | 3.1513 | 3.3125 | 3.194 | 3.1513 | 3.194 | at most 4 | pass |
 | sbq_cap_int1/2 | caps | Largest ratio error of c, d, f, i and g (ppm) | not run | not run | not run | 1372.8 | 1357.2 | none | no budget |
 | sbq_biquad | ringdown | Pole frequency (Hz) | 1633.6 | 1633.3 | not run | not run | not run | 1616.67 to 1649.33 | pass |
 | sbq_biquad | ringdown | Pole Q | 16.025 | 16.026 | not run | not run | not run | 14.4 to 17.6 | pass |
 
-These figures miss their budget:
-
-- Sink and cascode above saturation, output at agnd-0.4 V (mV) (sbq_ota, ota_swing) at ss_hot, ss_low_rc
+Every figure meets its budget at every crossing.
 
 `make crossings` wrote this table with these commands:
 

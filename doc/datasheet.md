@@ -71,10 +71,10 @@ printed by `make test`.
 
 | Phase margin (deg) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| OTA1, clocks held in p1 | 84.0 | 93.7 | 81.3 |
-| OTA1, clocks held in p2 | 91.3 | 99.4 | 86.3 |
-| OTA2, clocks held in p1 | 88.7 | 98.7 | 85.6 |
-| OTA2, clocks held in p2 | 74.4 | 85.9 | 69.2 |
+| OTA1, clocks held in p1 | 83.9 | 93.8 | 81.3 |
+| OTA1, clocks held in p2 | 91.4 | 99.5 | 86.2 |
+| OTA2, clocks held in p1 | 88.7 | 98.8 | 85.6 |
+| OTA2, clocks held in p2 | 74.3 | 85.9 | 69.1 |
 
 ## Blocks
 
@@ -86,18 +86,18 @@ CORNER`.
 Two-stage Miller OTA with an NMOS input pair in weak inversion (W=16, L=2, gm/ID 22), a PMOS mirror
 load, a PMOS common-source second stage with a cascoded NMOS sink (XM7 from vbn, XM8 from vbnc),
 and a nulling resistor of 12.1 kOhm in series with the 7.0 pF Miller capacitor. The tail is a plain
-copy of vbn, because a cascode there would take the 41 mV that it has left at ss_cold. scripts/size_ota.py prints its sizes from the gm/ID tables that
+copy of vbn, because a cascode there would take the 39 mV that it has left at ss_cold. scripts/size_ota.py prints its sizes from the gm/ID tables that
 scripts/gmid_tables.py builds, and tests/test_ota_sizes.py holds the cell to them.
 
 | Figure | Budget | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| DC gain (dB) | 75 at tt, 70 at every corner | 94.0 | 93.6 | 93.3 | ota_ac |
-| Unity-gain frequency, 12 pF load (MHz) | at least 0.5 | 0.72 | 0.81 | 0.64 | ota_ac |
-| Gain with the output at agnd + 0.4 V (dB) | 70 | 90.0 | 89.0 | 89.7 | ota_swing |
-| Gain with the output at agnd - 0.4 V (dB) | 70 | 95.1 | 94.4 | 94.6 | ota_swing |
-| Sink and cascode above saturation, output at agnd - 0.4 V (mV) | positive | 81, 152 | 57, 124 | 109, 178 | ota_swing |
-| Supply current (uA) | at most 12 at tt | 11.05 | 11.53 | 10.62 | ota_ac |
-| Tail drain-source voltage above saturation (mV) | positive | 154 | 41 | 275 | ota_ac |
+| DC gain (dB) | 75 at tt, 70 at every corner | 93.7 | 93.2 | 93.2 | ota_ac |
+| Unity-gain frequency, 12 pF load (MHz) | at least 0.5 | 0.72 | 0.82 | 0.64 | ota_ac |
+| Gain with the output at agnd + 0.4 V (dB) | 70 | 89.9 | 88.8 | 89.6 | ota_swing |
+| Gain with the output at agnd - 0.4 V (dB) | 70 | 94.7 | 93.8 | 94.4 | ota_swing |
+| Sink and cascode above saturation, output at agnd - 0.4 V (mV) | positive | 48, 185 | 30, 151 | 70, 217 | ota_swing |
+| Supply current (uA) | at most 12 at tt | 11.10 | 11.58 | 10.66 | ota_ac |
+| Tail drain-source voltage above saturation (mV) | positive | 153 | 39 | 274 | ota_ac |
 
 ### sbq_tgate
 
@@ -122,9 +122,9 @@ its temperature changed to -40 C, because that crossing is not a corner of the c
 
 ### sbq_bias
 
-A cascode NMOS mirror of the bench current gives vbn = 0.695 V and vbnc = 0.955 V at tt and draws
-3.19 uA with the bench current (budget 4 uA). A cascoded unit copy carries 1.000 uA at vdd/2, and a
-plain one 1.02 to 1.08 uA, depending on its drain voltage (bias bench).
+A cascode NMOS mirror of the bench current gives vbn = 0.696 V and vbnc = 0.916 V at tt and draws
+3.22 uA with the bench current (budget 4 uA). A cascoded unit copy carries 0.99 to 1.00 uA, and a
+plain one 1.02 to 1.11 uA, depending on its drain voltage (bias bench at the three corners).
 
 ### sbq_cap_int1 and sbq_cap_int2
 

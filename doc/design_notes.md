@@ -60,9 +60,17 @@ sbq_bias made the cascode gate vbnc, but every OTA copied vbn alone, so each cop
 1.02 and 1.08 uA for 1 uA depending on its drain voltage, and the output stage of each OTA had
 the output resistance of a single long device. The second-stage sink of sbq_ota is now a
 cascoded pair (XM7 from vbn, XM8 from vbnc, each eight 1 um fingers). The DC gain rose from about
-84 dB to 93.3 to 94.0 dB over the three corners, and with the output at agnd - 0.4 V the sink keeps
-57 mV and the cascode 124 mV above saturation at ss_cold (ota_swing bench). The tail stays a plain
-copy, because a cascode there would take the 41 mV that the tail has left at ss_cold.
+84 dB to 93.2 to 93.7 dB over the three corners (ota_ac bench). The tail stays a plain copy,
+because a cascode there would take the 39 mV that the tail has left at ss_cold.
+
+## Cascode out of saturation at ss, 105 C, 1.62 V
+
+With vbnc from a W/L 1/16 diode, `make crossings` found the cascode XM8 15.5 mV inside saturation
+with the output at agnd - 0.4 V at ss, 105 C and 1.62 V, while the sink below it kept 90 mV. The
+gain there was still 86.4 dB, but the headroom was split badly, because the diode's gate voltage
+falls less with heat than the cascode's. The diode is now W/L 1/13, which lowers vbnc by about
+40 mV. With the output at agnd - 0.4 V the sink and the cascode keep 30 mV and 151 mV at ss_cold,
+and 54 mV and 24 mV at ss, 105 C, 1.62 V (ota_swing bench).
 
 ## Start-up counted inside a wide band
 
