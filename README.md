@@ -61,7 +61,7 @@ The drawn sbq_int2 measures 244.75 um x 170.80 um (41803 um2), most of it the ca
 drawn by `make png`.
 
 One ring-down of the filter with the extracted sbq_int2 at tt (55 clock periods with the time step
-capped at 0.5 us) takes 60 s of CPU time on one thread (`signoff sim signoff/sbq_int2.toml ringdown
+capped at 0.5 us) takes 61 s of CPU time on one thread (`signoff sim signoff/sbq_int2.toml ringdown
 --corner tt --samples 0`). CI_WALL_TIME
 
 The curves and block figures are in the [datasheet](doc/datasheet.md), and the block figures at

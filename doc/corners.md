@@ -72,16 +72,16 @@ at each sign-off corner. The table gives the least and greatest value over the s
 | Corner | Figure | Least | Greatest | Limit | Result |
 |---|---|---|---|---|---|
 | tt | Pole frequency (Hz) | 1633.2 | 1633.6 | 1616.67 to 1649.33 | pass |
-| tt | Pole Q | 16.023 | 16.033 | 14.4 to 17.6 | pass |
+| tt | Pole Q | 16.022 | 16.032 | 14.4 to 17.6 | pass |
 | tt | Gain at the fitted f0 (dB) | 10.03 | 10.035 | 9.0 to 11.0 | pass |
 | tt | Start-up (periods) | 0 | 0 | at most 8 | pass |
 | ss_cold | Pole frequency (Hz) | 1633.4 | 1633.8 | 1616.67 to 1649.33 | pass |
-| ss_cold | Pole Q | 16.026 | 16.036 | 14.4 to 17.6 | pass |
-| ss_cold | Gain at the fitted f0 (dB) | 10.044 | 10.05 | 9.0 to 11.0 | pass |
+| ss_cold | Pole Q | 16.026 | 16.035 | 14.4 to 17.6 | pass |
+| ss_cold | Gain at the fitted f0 (dB) | 10.043 | 10.049 | 9.0 to 11.0 | pass |
 | ss_cold | Start-up (periods) | 0 | 0 | at most 8 | pass |
 | ff_hot | Pole frequency (Hz) | 1633.1 | 1633.4 | 1616.67 to 1649.33 | pass |
 | ff_hot | Pole Q | 16.018 | 16.028 | 14.4 to 17.6 | pass |
-| ff_hot | Gain at the fitted f0 (dB) | 10.021 | 10.027 | 9.0 to 11.0 | pass |
+| ff_hot | Gain at the fitted f0 (dB) | 10.021 | 10.026 | 9.0 to 11.0 | pass |
 | ff_hot | Start-up (periods) | 0 | 0 | at most 8 | pass |
 
 Every sample meets every limit at every corner.
