@@ -690,12 +690,6 @@ OTA_GAP = 3.0
 PORT_X = SWITCH_X - 6.0
 
 
-def via2_at(cell, x, y):
-    box(cell, "via2", x, y, 0.2, 0.2)
-    box(cell, "met2", x, y, 0.4, 0.4)
-    box(cell, "met3", x, y, 0.6, 0.6)
-
-
 def via3_at(cell, x, y):
     via_array(cell, "via3", x - 0.6, y - 0.1, x + 0.6, y + 0.1, 0.2, 0.4)
 
@@ -703,7 +697,7 @@ def via3_at(cell, x, y):
 def drop(cell, x, y_from, y_to):
     """Run a met2 riser from a pin down or up to a met3 track."""
     rect(cell, "met2", x - 0.15, min(y_from, y_to), x + 0.15, max(y_from, y_to))
-    via2_at(cell, x, y_to)
+    via2(cell, x, y_to)
 
 
 def port(cell, name, layer, x, y):
@@ -765,7 +759,7 @@ def build_int2(lib):
     drop(top, x, 0.5, track_y["cd_signal"])
     reach["cd_signal"].append(x)
     x = pins["cf_bottom"][0]
-    via2_at(top, x, 0.5)
+    via2(top, x, 0.5)
     drop(top, x, 0.5, track_y["cf_signal"])
     reach["cf_signal"].append(x)
 
@@ -791,7 +785,7 @@ def build_int2(lib):
     # drop the OTA pins to their tracks
     for pin, net in (("out", "vout"), ("inn", "vg"), ("inp", "agnd")):
         x, y = pins["ota_" + pin]
-        via2_at(top, x, 0.3)
+        via2(top, x, 0.3)
         drop(top, x, 0.3, track_y[net])
         reach[net].append(x)
 
