@@ -13,7 +13,7 @@ TEMP ?=
 corner_of = $(or $(filter tt ss_cold ff_hot,$(1)),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(1))
 at = $(if $(VDD),--at vdd=$(VDD) --at vagnd=$(shell python3 -c 'print($(VDD) / 2)'),) $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: setup gds layout png test typical datasheet ringdown corners crossings mismatch stability power startup caps gmid sizes pytest signoff clean
+.PHONY: setup gds layout png test typical datasheet response ringdown corners crossings mismatch stability power startup caps gmid sizes pytest signoff clean
 
 setup: $(VENV)/.done
 
@@ -55,6 +55,12 @@ typical: setup
 
 datasheet: setup
 	python3 scripts/datasheet.py
+
+# model sweep against H(z) at one corner
+response: setup
+	rm -rf build/signoff/response
+	signoff sim $(CONFIG) model --corner $(call corner_of,$(CORNER)) --samples 0 --out build/signoff/response
+	python3 scripts/response_plot.py build/signoff/response doc/img/response.png
 
 ringdown: setup
 	python3 scripts/ringdown_report.py $(CONFIG) $(call corner_of,$(CORNER)) $(at)

@@ -1,0 +1,75 @@
+// sbq_biquad real-number model
+`timescale 1ns / 1ps
+
+module sbq_biquad_model #(
+    // capacitor ratios: CC, Cg over CA; CD, CF, Ci over CB; top-plate loads over CA, CB
+    parameter real C = 0.0,
+    parameter real G = 0.0,
+    parameter real D = 0.0,
+    parameter real F = 0.0,
+    parameter real I = 0.0,
+    parameter real P1 = 0.0,
+    parameter real P2 = 0.0,
+
+    // OTA1 and OTA2: DC gain (V/V) and unity-gain frequency (Hz)
+    parameter real GAIN1 = 0.0,
+    parameter real GBW1 = 0.0,
+    parameter real GAIN2 = 0.0,
+    parameter real GBW2 = 0.0,
+
+    // time each integrator has to settle in p1 (s)
+    parameter real SETTLE = 0.0
+) (
+    input logic clk,
+    input logic rst,
+    input real vh,
+    output real v1,
+    output real vout
+);
+
+    localparam real PI = 3.14159265358979323846;
+
+    // feedback factor of each integrator in p1
+    localparam real BETA1 = 1.0 / (1.0 + C + G + P1);
+    localparam real BETA2 = 1.0 / (1.0 + D + F + I + P2);
+
+    // error left by single-pole settling at the end of p1
+    localparam real LEFT1 = $exp(-2.0 * PI * GBW1 * BETA1 * SETTLE);
+    localparam real LEFT2 = $exp(-2.0 * PI * GBW2 * BETA2 * SETTLE);
+
+    real vh_held;
+    real v1_target;
+    real vout_target;
+    real v1_next;
+
+    initial begin
+        if (C <= 0.0 || G <= 0.0 || D <= 0.0 || F <= 0.0 || I <= 0.0 || P1 < 0.0 || P2 < 0.0)
+            $fatal(1, "capacitor ratios are not set");
+        if (GAIN1 <= 1.0 || GAIN2 <= 1.0 || GBW1 <= 0.0 || GBW2 <= 0.0 || SETTLE <= 0.0)
+            $fatal(1, "OTA parameters are not set");
+        v1 = 0.0;
+        vout = 0.0;
+        vh_held = 0.0;
+    end
+
+    // end of p1, at the falling clock edge: both integrators take their charge
+    always @(negedge clk) begin
+        if (rst) begin
+            v1 = 0.0;
+            vout = 0.0;
+        end else begin
+            // int1: CA(e1 - v1) + CC e1 + Cg(e1 - vh) = CA(e1' - v1') + Cg(e1' - vh') - CC vout', e1 = -v1 / GAIN1
+            v1_target = ((1.0 + (1.0 + G + P1) / GAIN1) * v1 + C * vout - G * (vh - vh_held))
+                        / (1.0 + (1.0 + C + G + P1) / GAIN1);
+            v1_next = v1_target + (v1 - v1_target) * LEFT1;
+
+            // int2: (CB + CF)(e2 - vout) + CD(e2 - v1) + Ci(e2 - vh) = CB(e2' - vout') + Ci(e2' - vh'), e2 = -vout / GAIN2
+            vout_target = ((1.0 + (1.0 + I + P2) / GAIN2) * vout - D * v1_next - I * (vh - vh_held))
+                          / ((1.0 + F) + (1.0 + D + F + I + P2) / GAIN2);
+            vout = vout_target + (vout - vout_target) * LEFT2;
+            v1 = v1_next;
+        end
+        vh_held = vh;
+    end
+
+endmodule

@@ -1,0 +1,67 @@
+// sbq_biquad model testbench
+`timescale 1ns / 1ps
+
+module sbq_biquad_tb;
+
+    parameter real C = 0.0;
+    parameter real G = 0.0;
+    parameter real D = 0.0;
+    parameter real F = 0.0;
+    parameter real I = 0.0;
+    parameter real P1 = 0.0;
+    parameter real P2 = 0.0;
+    parameter real GAIN1 = 0.0;
+    parameter real GBW1 = 0.0;
+    parameter real GAIN2 = 0.0;
+    parameter real GBW2 = 0.0;
+    parameter real SETTLE = 0.0;
+
+    localparam int PERIOD_NS = 125000;
+
+    logic clk = 1'b0;
+    logic rst = 1'b1;
+    real vh = 0.0;
+    real v1;
+    real vout;
+
+    sbq_biquad_model #(
+        .C(C), .G(G), .D(D), .F(F), .I(I), .P1(P1), .P2(P2),
+        .GAIN1(GAIN1), .GBW1(GBW1), .GAIN2(GAIN2), .GBW2(GBW2), .SETTLE(SETTLE)
+    ) dut (
+        .clk(clk), .rst(rst), .vh(vh), .v1(v1), .vout(vout)
+    );
+
+    string stimulus_path;
+    string response_path;
+    int stimulus;
+    int response;
+    int flag;
+    int count;
+    int fields;
+
+    initial begin
+        if (!$value$plusargs("stimulus=%s", stimulus_path) || !$value$plusargs("response=%s", response_path))
+            $fatal(1, "give +stimulus=FILE and +response=FILE");
+        stimulus = $fopen(stimulus_path, "r");
+        if (stimulus == 0) $fatal(1, "can't read %s", stimulus_path);
+        response = $fopen(response_path, "w");
+        if (response == 0) $fatal(1, "can't write %s", response_path);
+
+        // one line a period: reset flag and held input, then vout read in p2
+        count = 0;
+        while (!$feof(stimulus)) begin
+            fields = $fscanf(stimulus, "%d %f\n", flag, vh);
+            if (fields != 2) $fatal(1, "%s: line %0d unparsed", stimulus_path, count + 1);
+            rst = flag[0];
+            clk = 1'b1;
+            #(PERIOD_NS / 2) clk = 1'b0;
+            #(PERIOD_NS / 4) $fwrite(response, "%.12e %.12e\n", v1, vout);
+            #(PERIOD_NS / 4);
+            count = count + 1;
+        end
+        $fclose(stimulus);
+        $fclose(response);
+        $finish;
+    end
+
+endmodule
