@@ -6,6 +6,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CORNER ?= tt
+ALLOW_MISSING ?=
 VDD ?=
 TEMP ?=
 
@@ -53,8 +54,9 @@ signoff: setup
 typical: setup
 	signoff sim $(CONFIG) ringdown tone stability --corner tt --samples 0 --out build/signoff/typical
 
+# datasheet page from its template and the last records, which it needs unless ALLOW_MISSING=1
 datasheet: setup
-	python3 scripts/datasheet.py
+	python3 scripts/datasheet.py $(if $(ALLOW_MISSING),--allow-missing)
 
 # model sweep against H(z) at one corner
 response: setup

@@ -65,7 +65,7 @@ class ModelParameters:
         return [f"-Psbq_biquad_tb.{name.upper()}={value:.12g}" for name, value in values.items()]
 
 
-def _value(text: str) -> float:
+def spice_value(text: str) -> float:
     """A SPICE number with an optional scale suffix."""
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
     if not match:
@@ -74,7 +74,7 @@ def _value(text: str) -> float:
     return float(match.group(1)) * scale[match.group(2)]
 
 
-def _subcircuit(netlist: str, name: str):
+def subcircuit(netlist: str, name: str):
     """Ports and body lines of one subcircuit, with continuation lines joined."""
     lines = []
     for line in netlist.splitlines():
@@ -98,7 +98,7 @@ def capacitor_areas(netlist: str, dw_um: float) -> tuple:
     areas = {}
     loads = {}
     for cell, names in ARRAYS.items():
-        ports, body = _subcircuit(netlist, cell)
+        ports, body = subcircuit(netlist, cell)
         for name in names:
             if f"{name}_top" not in ports or f"{name}_bottom" not in ports:
                 raise RecordError(f"{cell} has no ports {name}_top and {name}_bottom")
@@ -118,14 +118,14 @@ def capacitor_areas(netlist: str, dw_um: float) -> tuple:
                 sizes = dict(field.lower().split("=", 1) for field in fields[4:] if "=" in field)
                 if "w" not in sizes or "l" not in sizes or "m" in sizes or "mult" in sizes:
                     raise RecordError(f"{cell}: unit {fields[0]} needs w and l and no multiplier")
-                areas[name] += (_value(sizes["w"]) + dw_um) * (_value(sizes["l"]) + dw_um)
+                areas[name] += (spice_value(sizes["w"]) + dw_um) * (spice_value(sizes["l"]) + dw_um)
             elif kind == "c":
                 top = [node for node in nodes if node.endswith("_top")]
                 if len(fields) < 4 or len(top) != 1:
                     continue
                 name = top[0][:-4]
                 if name in loads:
-                    loads[name] += _value(fields[3])
+                    loads[name] += spice_value(fields[3])
     empty = [name for name, area in areas.items() if area <= 0]
     if empty:
         raise RecordError(f"no MIM units in {', '.join(empty)}")
