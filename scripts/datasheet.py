@@ -474,9 +474,8 @@ def build_page(root: Path, allow_missing: bool = False) -> str:
         "model": bench_table(records, "model", MODEL_FIGURES),
         "response_figure": curve(records, "doc/img/response.png", "make response",
                                   "img/response.png", "Sampled-output magnitude of the model against H(z) at tt",
-                                  "The curve is the model's sweep at tt from the model bench of `signoff run "
-                                  "signoff/shiftlessbiquad.toml`, against H(z) with the poles fitted to the "
-                                  "transistors on the schematic."),
+                                  "The curve is the model's sweep at tt by `make response` (the model bench at tt), "
+                                  "against H(z) with the poles fitted to the transistors on the schematic."),
         "noise": bench_table(records, "noise", NOISE_FIGURES),
         "layout_figure": curve(records, "doc/img/sbq_int2_layout.png", "make png", "img/sbq_int2_layout.png",
                                 "Layout of sbq_int2",
