@@ -44,17 +44,29 @@ ff_hot (ff, 1.98 V, 105 C, low R and C).
 | OTA phase margin, worst of four (deg) | at least 60 | schematic | 74.3 | 85.9 | 69.1 | stability |
 | Start-up, periods after the supply ramp | at most 8 | schematic | 0 | 0 | 0 | startup |
 | Supply power (uW) | at most 90 | schematic | 45.8 | | | power |
-| Model f0 and Q against the transistors | 0.5% and 5% | | not built yet | | | model |
-| Output noise, 0 to 4 kHz (stretch) | 300 uV rms | | not built yet | | | noise |
+| Pole frequency (Hz) | | model | 1633.45 | 1633.64 | 1633.25 | model |
+| Pole Q | | model | 16.027 | 16.028 | 16.024 | model |
+| Model f0 against the transistors (%) | at most 0.5 | model and schematic | 0.0004 | 0.0004 | 0.0012 | model |
+| Model Q against the transistors (%) | at most 5 | model and schematic | 0.002 | 0.011 | 0.012 | model |
+| Model magnitude against H(z), 200 Hz to 3 kHz (dB, stretch) | at most 0.5 | model and schematic | 0.0014 | 0.009 | 0.009 | model |
+| Output noise, 0 to 4 kHz (uV rms, stretch, estimate) | at most 300 | schematic | 618 | 475 | 883 | noise |
 
 Two rows of the project's own hold the headroom of the OTA's cascoded sink, with the output at
 agnd - 0.4 V, at -40 C and at 105 C at each corner, because `make crossings` once found the cascode
 out of saturation at ss, 105 C and 1.62 V. The least margin is 30 mV for the sink (ss_cold, -40 C)
 and 24 mV for the cascode (ss_cold moved to 105 C).
 
-The verdict of the schematic run is SIGNOFF OPEN, because the model rows are not built yet and
-stand in signoff/pending. The run of the drawn core ends with SIGNOFF PASS: zero DRC errors in
-Magic and KLayout, an LVS match, and every f0 and Q row met.
+Both runs end with SIGNOFF PASS. The run of the drawn core has zero DRC errors in Magic and
+KLayout, an LVS match, and every f0 and Q row met. The output noise is a stretch row, which gates
+nothing, and it is missed: the estimate is about twice the limit, mostly from the wideband noise
+of the OTAs that each integrator samples at the end of p1. It stands in signoff/pending with its
+figures, and the design notes give what was tried.
+
+The real-number model (model/sbq_biquad.sv, run in Icarus) applies the two charge equations once
+a period with each OTA's finite gain and single-pole settling. It reads its capacitor ratios from
+the netlist that signoff simulates and its OTA gain and unity-gain frequency from an AC run of
+sbq_ota at the same corner. `make response` sweeps it at one corner and draws
+[doc/img/response.png](doc/img/response.png).
 
 The drawn sbq_int2 measures 244.75 um x 170.80 um (41803 um2), most of it the capacitor array of
 30 units inside its ring of dummies. Its layout is in [doc/img/sbq_int2_layout.png](doc/img/sbq_int2_layout.png),
@@ -90,7 +102,7 @@ The project needs the machine's own sign-off command `signoff`, which judges eve
 specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every
 failure is on the pending list, signoff/pending. You also need ngspice 45 with the SKY130 kit under
 $PDK_ROOT, Magic (its sky130 device generators draw the transistors, resistor and Miller capacitor
-of sbq_int2), Python 3.11 with venv, and make. signoff runs KLayout and netgen itself. The Python
+of sbq_int2), Icarus Verilog (iverilog and vvp, for the model), Python 3.11 with venv, and make. signoff runs KLayout and netgen itself. The Python
 packages (numpy, scipy, pytest, matplotlib and gdstk) are installed into build/venv by the make
 targets.
 
@@ -111,7 +123,8 @@ On a fresh machine these two commands do all of the set-up:
 | `make gds` | draws sbq_int2 into build/gds and writes the schematic that LVS reads into build/lvs |
 | `make layout` | `make gds`, then `signoff run signoff/sbq_int2.toml` (DRC, LVS, extraction, ring-down) |
 | `make png` | the layout picture doc/img/sbq_int2_layout.png |
-| `make datasheet` | the datasheet curves from the records of `make typical` |
+| `make response CORNER=ff` | the model bench at one corner, and the model's magnitude against H(z) in doc/img/response.png |
+| `make datasheet` | doc/datasheet.md from doc/datasheet.md.in and the records of the last runs (`make typical`, both sign-off runs, `make response`); `ALLOW_MISSING=1` writes "not run" for a missing record |
 | `make caps` | types out the capacitor arrays again from scripts/gen_caps.py |
 | `make sizes` | builds the gm/ID tables and prints the OTA sizes |
 
@@ -124,7 +137,8 @@ run with `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`.
 |---|---|
 | cells | one hand-written SPICE subcircuit a block; the capacitor arrays are typed out by scripts/gen_caps.py |
 | benches | the sign-off benches (ngspice decks, post scripts and command benches) and benches/blocks |
-| sbq | the measurement code: record reading, the ring-down and tone fits, figures |
-| scripts | gm/ID tables, OTA sizing, the capacitor array generator, the layout of sbq_int2, the datasheet curves, the corner report |
+| model | the real-number model of the filter and its Icarus testbench |
+| sbq | the measurement code: record reading, the ring-down and tone fits, figures, the model's parameters and the noise estimate |
+| scripts | gm/ID tables, OTA sizing, the capacitor array generator, the layout of sbq_int2, the datasheet generator, the response plot, the corner report |
 | signoff | the two sign-off configurations, the locked limits and the pending list |
 | tests | pytest tests; tests/cases holds the records the project wrote for them, tests/faults the planted faults |
