@@ -1,7 +1,6 @@
 """Real-number model against the transistors."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ from sbq.figures import error_pct  # noqa: E402
 from sbq.fit import RecordError, fit_ringdown, fit_tone  # noqa: E402
 from sbq.model import (Amplifier, ModelParameters, capacitor_areas, capacitor_ratios, mim_constants,  # noqa: E402
                        read_ota_record, rebuilt_response, run_model)
-from sbq.ngspice import ROOT, bench_deck, run  # noqa: E402
+from sbq.ngspice import ROOT, bench_deck, log_figures, run  # noqa: E402
 from sbq.record import read_wrdata  # noqa: E402
 
 OTA_DECK = ROOT / "benches" / "model_ota.sp"
@@ -43,16 +42,6 @@ NOMINAL_DW = 0.15
 NOMINAL_CAPACITANCE = 2e-15
 
 
-def figures(log: str, names) -> dict:
-    found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.MULTILINE))
-    values = {}
-    for name in names:
-        if name not in found:
-            raise RecordError(f"{name} missing from the log")
-        values[name] = abs(float(found[name]))
-    return values
-
-
 def amplifiers(folder: Path, header: str, netlist: str):
     """Capacitor ratios and OTA parameters at this corner."""
     # Size the p1 loads with the nominal MIM constants, because the load only moves the second pole
@@ -68,9 +57,9 @@ def amplifiers(folder: Path, header: str, netlist: str):
     deck = bench_deck(OTA_DECK, header, netlist, {"cload1 ": f"cload1 out1 0 {load1:.4e}",
                                                    "cload2 ": f"cload2 out2 0 {load2:.4e}"})
     log = run(deck, folder, "model_ota")
-    measured = figures(log, ["c_small", "c_large"])
-    dw, per_area = mim_constants(measured["c_small"] / (2 * np.pi * 1e3), measured["c_large"] / (2 * np.pi * 1e3),
-                                 10.0, 20.0)
+    measured = log_figures(log, ["c_small", "c_large"])
+    dw, per_area = mim_constants(abs(measured["c_small"]) / (2 * np.pi * 1e3),
+                                 abs(measured["c_large"]) / (2 * np.pi * 1e3), 10.0, 20.0)
     capacitors = capacitor_ratios(text, dw, per_area)
     ota1 = read_ota_record(folder / "ota1.dat", "gain1_db")
     ota2 = read_ota_record(folder / "ota2.dat", "gain2_db")

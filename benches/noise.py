@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sbq.bench import FS  # noqa: E402
 from sbq.fit import RecordError  # noqa: E402
 from sbq.model import capacitor_areas, capacitor_ratios, mim_constants  # noqa: E402
-from sbq.ngspice import ROOT, bench_deck, run  # noqa: E402
+from sbq.ngspice import ROOT, bench_deck, log_figures, run  # noqa: E402
 from sbq.noise import (Charges, feedback_factors, output_noise, read_input_noise, resistor_ratio,  # noqa: E402
                        sample_variance, wire_load)
 
@@ -30,19 +30,6 @@ RESISTOR_RATIO_HIGH = 1.25
 
 # Farthest the servoed OTA output may sit from agnd
 SERVO_LIMIT = 0.05
-
-
-def figures(log: str, names) -> dict:
-    found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.MULTILINE))
-    values = {}
-    for name in names:
-        if name not in found:
-            raise RecordError(f"{name} missing from the log")
-        try:
-            values[name] = float(found[name])
-        except ValueError:
-            raise RecordError(f"{name} = {found[name]} is not a number") from None
-    return values
 
 
 def checked_run(deck: str, folder: Path, name: str) -> str:
@@ -63,7 +50,7 @@ def main() -> int:
         # check that the kit's poly resistors make thermal noise
         print("noise: poly resistors against 4kTR", flush=True)
         log = checked_run(bench_deck(RESISTOR_DECK, header, netlist, {}), folder, "noise_resistors")
-        values = figures(log, ["r_high", "r_narrow", "density_high", "density_narrow"])
+        values = log_figures(log, ["r_high", "r_narrow", "density_high", "density_narrow"])
         ratios = {kind: resistor_ratio(values[f"density_{kind}"], values[f"r_{kind}"], temperature)
                   for kind in ("high", "narrow")}
         for kind, ratio in ratios.items():
@@ -74,7 +61,7 @@ def main() -> int:
         # measure the OTA's input noise, its unity-gain frequency and the MIM units
         print("noise: OTA open-loop AC and .noise", flush=True)
         log = checked_run(bench_deck(OTA_DECK, header, netlist, {}), folder, "noise_ota")
-        values = figures(log, ["gbw_hz", "gain_db", "c_small", "c_large", "vout_op"])
+        values = log_figures(log, ["gbw_hz", "gain_db", "c_small", "c_large", "vout_op"])
         if abs(values["vout_op"] - agnd) > SERVO_LIMIT:
             raise RecordError(f"OTA output at {values['vout_op']:.4f} V, the servo did not hold it at {agnd} V")
         ota = read_input_noise(folder / "ota_noise.dat")

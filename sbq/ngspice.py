@@ -65,3 +65,17 @@ def run(deck: str, folder: Path, name: str) -> str:
         if match:
             raise RecordError(f"{name}: ngspice failed: {text[match.start():match.start() + 200].strip()}")
     return text
+
+
+def log_figures(log: str, names) -> dict:
+    """Values of the lines name = number in an ngspice log; a missing or unparsed one raises."""
+    found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.MULTILINE))
+    values = {}
+    for name in names:
+        if name not in found:
+            raise RecordError(f"{name} missing from the log")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise RecordError(f"{name} = {found[name]} is not a number") from None
+    return values
