@@ -1,14 +1,14 @@
 poly resistor thermal noise
 
-* each kit resistor of the design alone with a capacitor, 1 uA through it for its value
+* each kit resistor of the design alone with a capacitor, with a small current to read its value
 vhigh high_top 0 dc {vagnd} ac 1
 xhigh high_top high 0 sky130_fd_pr__res_high_po w=0.69 l=24.6
 ihigh 0 high dc 1u
 chigh high 0 1p
 
 vnarrow narrow_top 0 dc {vagnd} ac 1
-xnarrow narrow_top narrow 0 sky130_fd_pr__res_high_po_0p35 l=49.2
-inarrow 0 narrow dc 1u
+xnarrow narrow_top narrow 0 sky130_fd_pr__res_high_po_0p35 l=985
+inarrow 0 narrow dc 0.1u
 cnarrow narrow 0 1p
 
 .options sparse
@@ -16,7 +16,7 @@ cnarrow narrow 0 1p
 .control
 op
 let r_high = (v(high) - v(high_top)) / 1u
-let r_narrow = (v(narrow) - v(narrow_top)) / 1u
+let r_narrow = (v(narrow) - v(narrow_top)) / 0.1u
 echo "r_high = $&r_high"
 echo "r_narrow = $&r_narrow"
 
