@@ -103,3 +103,42 @@ In the first assembly of sbq_int2 the met4 drops from the top-plate buses were s
 dummy row and ended about 18 um short of the buses, so the switches and the OTA input on vg and
 shared_ground formed nets apart from the capacitor plates, and LVS reported unmatched nets. Each
 drop now reaches into its bus, up to the lowest row that holds its capacitor.
+
+## OTA noise four times its budget
+
+The plan gave the OTAs at most 150 uV rms of the 300 uV rms of output noise. The first run of the
+noise bench gave 469 uV from OTA1 and 358 uV from OTA2 at tt (618 uV in all with 183 uV of kT/C),
+and 883 uV at ff_hot. Most of it is wideband noise that each integrator samples at the end of p1:
+62 uV rms a sample at tt, which OTA1 carries into its charge with a gain of 1/beta (about 2.4) and
+the resonance then raises. A split of the OTA's .noise by device put 38% of that wideband part on
+the vbn line (the reference transistor of sbq_bias and its 50 kOhm filter resistor, reaching each
+second-stage sink through the 8:1 mirror), 30% on the input pair, 20% on the second stage and 10%
+on the mirror load. In band, the flicker of the input pair (66%) and of the mirror load (31%)
+gives about 140 uV.
+
+Three attempts were run on the schematic, each with the stability, power, ota_ac and ring-down
+benches beside the noise bench:
+
+| Attempt | Change | Noise tt / ss_cold / ff_hot (uV rms) | Power (uW) | Least phase margin (deg) |
+|---|---|---|---|---|
+| 1 | vbn filtered at 40 kHz (1 MOhm into 4 pF) in sbq_bias | 508 / 412 / 714 | 45.8 | 69.1 |
+| 2 | as 1, with CC 28 pF, input pair W32/L4 and a second stage of twice the width | 304 / 259 / 364 | 74.6 | 92.8 |
+| 3 | vbn at 10 kHz (2 MOhm into 8 pF), CC 48 pF, pair W48/L6, mirror W8/L6, second stage doubled | 239 / 201 / 288 | 74.6 | 94.0 |
+
+Attempt 1 is adopted, because sbq_bias is not drawn and nothing else moves. Attempt 3 meets the
+stretch row at every corner, with 12 uV to spare at ff_hot before the input pair's own 1.3 pF is
+counted in the feedback factor. It is not adopted yet, because it needs a new drawing of sbq_int2
+(the Miller capacitor alone grows from 3,500 to about 24,000 um2 for each OTA), a new sizing in
+scripts/size_ota.py, an OTA supply-current budget of about 19 uA, and a new form for the planted
+Miller fault, which the overcompensated OTA no longer fails. The row stays in signoff/pending with
+these figures.
+
+## Noise estimate from a median plateau
+
+The first cut of the noise bench took the OTA's wideband density as the median from 100 kHz to
+1 MHz and sampled it through pi/2 times the closed-loop bandwidth. The density is not flat there,
+and it rises above 500 kHz as the first stage's gain falls, so this left out about 40% of the
+sampled variance. The bench now integrates the measured density above fs/2 through the one-pole
+closed loop. It also took OTA2's in-band noise at the end of p1, the end of p2 and the middle of
+p2 as one value, although the later samples come a half and a quarter period after it. Each now
+carries its own delay, which tests/test_noise.py checks against a time-domain run.
