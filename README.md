@@ -34,12 +34,12 @@ ff_hot (ff, 1.98 V, 105 C, low R and C).
 |---|---|---|---|---|---|---|
 | Pole frequency by ring-down (Hz) | 1616.67 to 1649.33 | schematic | 1633.5 | 1633.6 | 1633.3 | ringdown |
 | | | sbq_int2 extracted | 1632.6 | 1632.8 | 1632.2 | ringdown |
-| Pole frequency, 10 mismatch samples at tt (Hz) | 1616.67 to 1649.33 | schematic | 1633.2 to 1633.6 | | | ringdown |
-| | | sbq_int2 extracted | 1632.3 to 1632.7 | | | ringdown |
+| Pole frequency, 10 mismatch samples at tt (Hz) | 1616.67 to 1649.33 | schematic | 1633.3 to 1633.6 | | | ringdown |
+| | | sbq_int2 extracted | 1632.3 to 1632.8 | | | ringdown |
 | Pole Q by ring-down | 14.4 to 17.6 | schematic | 16.026 | 16.029 | 16.022 | ringdown |
 | | | sbq_int2 extracted | 16.143 | 16.132 | 16.155 | ringdown |
-| Pole Q, 10 mismatch samples at tt | 14.4 to 17.6 | schematic | 16.022 to 16.032 | | | ringdown |
-| | | sbq_int2 extracted | 16.139 to 16.146 | | | ringdown |
+| Pole Q, 10 mismatch samples at tt | 14.4 to 17.6 | schematic | 16.018 to 16.034 | | | ringdown |
+| | | sbq_int2 extracted | 16.130 to 16.150 | | | ringdown |
 | Gain at the fitted f0, 50 mV tone (dB) | 9.0 to 11.0 | schematic | 10.03 | 10.05 | 10.02 | tone |
 | OTA phase margin, worst of four (deg) | at least 60 | schematic | 74.3 | 85.9 | 69.1 | stability |
 | Start-up, periods after the supply ramp | at most 8 | schematic | 0 | 0 | 0 | startup |
@@ -47,9 +47,9 @@ ff_hot (ff, 1.98 V, 105 C, low R and C).
 | Pole frequency (Hz) | | model | 1633.45 | 1633.64 | 1633.25 | model |
 | Pole Q | | model | 16.027 | 16.028 | 16.024 | model |
 | Model f0 against the transistors (%) | at most 0.5 | model and schematic | 0.0004 | 0.0004 | 0.0012 | model |
-| Model Q against the transistors (%) | at most 5 | model and schematic | 0.002 | 0.011 | 0.012 | model |
+| Model Q against the transistors (%) | at most 5 | model and schematic | 0.0014 | 0.011 | 0.017 | model |
 | Model magnitude against H(z), 200 Hz to 3 kHz (dB, stretch) | at most 0.5 | model and schematic | 0.0014 | 0.009 | 0.009 | model |
-| Output noise, 0 to 4 kHz (uV rms, stretch, estimate) | at most 300 | schematic | 618 | 475 | 883 | noise |
+| Output noise, 0 to 4 kHz (uV rms, stretch, estimate) | at most 300 | schematic | 508 | 412 | 714 | noise |
 
 Two rows of the project's own hold the headroom of the OTA's cascoded sink, with the output at
 agnd - 0.4 V, at -40 C and at 105 C at each corner, because `make crossings` once found the cascode
@@ -102,9 +102,9 @@ The project needs the machine's own sign-off command `signoff`, which judges eve
 specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every
 failure is on the pending list, signoff/pending. You also need ngspice 45 with the SKY130 kit under
 $PDK_ROOT, Magic (its sky130 device generators draw the transistors, resistor and Miller capacitor
-of sbq_int2), Icarus Verilog (iverilog and vvp, for the model), Python 3.11 with venv, and make. signoff runs KLayout and netgen itself. The Python
-packages (numpy, scipy, pytest, matplotlib and gdstk) are installed into build/venv by the make
-targets.
+of sbq_int2), Icarus Verilog (iverilog and vvp, for the model), Python 3.11 with venv, and make.
+signoff runs KLayout and netgen itself. The Python packages (numpy, scipy, pytest, matplotlib and
+gdstk) are installed into build/venv by the make targets.
 
 On a fresh machine these two commands do all of the set-up:
 

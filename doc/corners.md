@@ -35,11 +35,11 @@ positive here, so that a device leaving saturation shows up before the gain fall
 | Block | Bench | Figure | ss_hot | ff_cold | ff_hot_low_supply | ss_low_rc | ff_high_rc | Budget | Result |
 |---|---|---|---|---|---|---|---|---|---|
 | sbq_ota | ota_ac | DC gain (dB) | 91.158 | 95.595 | 90.957 | 91.158 | 90.957 | at least 70 | pass |
-| sbq_ota | ota_ac | Unity-gain frequency, 12 pF p1 load (MHz) | 0.60033 | 0.86055 | 0.56801 | 0.66255 | 0.51796 | at least 0.5 | pass |
-| sbq_ota | ota_ac | Open-loop phase margin, 10 pF load (deg) | 72.933 | 77.555 | 72.127 | 67.928 | 76.687 | at least 60 (target 65) | pass |
+| sbq_ota | ota_ac | Unity-gain frequency, 12 pF p1 load (MHz) | 0.60007 | 0.86037 | 0.56784 | 0.66227 | 0.5178 | at least 0.5 | pass |
+| sbq_ota | ota_ac | Open-loop phase margin, 10 pF load (deg) | 72.934 | 77.557 | 72.127 | 67.928 | 76.687 | at least 60 (target 65) | pass |
 | sbq_ota | ota_ac | Supply current (uA) | 11.475 | 10.589 | 10.606 | 11.475 | 10.606 | at most 12 | pass |
 | sbq_ota | ota_ac | Tail drain-source voltage above saturation (mV) | 85.185 | 225.27 | 125.08 | 85.185 | 125.08 | positive | pass |
-| sbq_ota | ota_loop | Phase margin with integrator load, worst of four (deg) | 73.719 | 77.675 | 73.025 | 69.103 | 77.248 | at least 60 (target 65) | pass |
+| sbq_ota | ota_loop | Phase margin with integrator load, worst of four (deg) | 73.721 | 77.675 | 73.027 | 69.106 | 77.249 | at least 60 (target 65) | pass |
 | sbq_ota | ota_swing | Gain with the output at agnd+0.4 V (dB) | 86.204 | 92.388 | 86.061 | 86.204 | 86.061 | at least 70 | pass |
 | sbq_ota | ota_swing | Gain with the output at agnd-0.4 V (dB) | 87.888 | 96.505 | 89.669 | 87.888 | 89.669 | at least 70 | pass |
 | sbq_ota | ota_swing | Sink and cascode above saturation, output at agnd-0.4 V (mV) | 23.608 | 43.419 | 44.162 | 23.608 | 44.162 | positive | pass |
@@ -71,18 +71,18 @@ at each sign-off corner. The table gives the least and greatest value over the s
 
 | Corner | Figure | Least | Greatest | Limit | Result |
 |---|---|---|---|---|---|
-| tt | Pole frequency (Hz) | 1633.2 | 1633.6 | 1616.67 to 1649.33 | pass |
-| tt | Pole Q | 16.022 | 16.032 | 14.4 to 17.6 | pass |
-| tt | Gain at the fitted f0 (dB) | 10.03 | 10.035 | 9.0 to 11.0 | pass |
+| tt | Pole frequency (Hz) | 1633.3 | 1633.6 | 1616.67 to 1649.33 | pass |
+| tt | Pole Q | 16.018 | 16.034 | 14.4 to 17.6 | pass |
+| tt | Gain at the fitted f0 (dB) | 10.027 | 10.038 | 9.0 to 11.0 | pass |
 | tt | Start-up (periods) | 0 | 0 | at most 8 | pass |
-| ss_cold | Pole frequency (Hz) | 1633.4 | 1633.8 | 1616.67 to 1649.33 | pass |
-| ss_cold | Pole Q | 16.026 | 16.035 | 14.4 to 17.6 | pass |
-| ss_cold | Gain at the fitted f0 (dB) | 10.043 | 10.049 | 9.0 to 11.0 | pass |
+| ss_cold | Pole frequency (Hz) | 1633.5 | 1633.8 | 1616.67 to 1649.33 | pass |
+| ss_cold | Pole Q | 16.021 | 16.037 | 14.4 to 17.6 | pass |
+| ss_cold | Gain at the fitted f0 (dB) | 10.04 | 10.052 | 9.0 to 11.0 | pass |
 | ss_cold | Start-up (periods) | 0 | 0 | at most 8 | pass |
 | ff_hot | Pole frequency (Hz) | 1633.1 | 1633.4 | 1616.67 to 1649.33 | pass |
-| ff_hot | Pole Q | 16.018 | 16.028 | 14.4 to 17.6 | pass |
-| ff_hot | Gain at the fitted f0 (dB) | 10.021 | 10.026 | 9.0 to 11.0 | pass |
-| ff_hot | Start-up (periods) | 0 | 0 | at most 8 | pass |
+| ff_hot | Pole Q | 16.014 | 16.029 | 14.4 to 17.6 | pass |
+| ff_hot | Gain at the fitted f0 (dB) | 10.018 | 10.03 | 9.0 to 11.0 | pass |
+| ff_hot | Start-up (periods) | 0 | 6 | at most 8 | pass |
 
 Every sample meets every limit at every corner.
 

@@ -61,7 +61,7 @@ periods.
 
 Feed 1 uA into ibias from a source on vdd. The OTAs mirror it from vbn in units of a W=1 um, L=2 um
 device. agnd must sit at vdd/2 behind an impedance near 1 kOhm. The error on agnd that the switching
-leaves when an early phase opens its plates is at most 0.0028 uV at tt (power bench of `signoff run
+leaves when an early phase opens its plates is at most 0.0025 uV at tt (power bench of `signoff run
 signoff/shiftlessbiquad.toml`, on the schematic).
 
 ## Characteristics
@@ -77,12 +77,12 @@ status is the one that each run wrote.
 |---|---|---|---|---|---|---|
 | Pole frequency by ring-down (Hz) | 1616.67 to 1649.33 | schematic | 1633.5 | 1633.6 | 1633.3 | met on the schematic |
 |  |  | extracted sbq_int2 | 1632.6 | 1632.8 | 1632.2 | met |
-| Pole frequency, 10 mismatch samples (Hz) | 1616.67 to 1649.33 | schematic | 1633.2 to 1633.6 |  |  | met on the schematic |
-|  |  | extracted sbq_int2 | 1632.3 to 1632.7 |  |  | met |
-| Pole Q by ring-down | 14.4 to 17.6 | schematic | 16.026 | 16.029 | 16.022 | met on the schematic |
+| Pole frequency, 10 mismatch samples (Hz) | 1616.67 to 1649.33 | schematic | 1633.3 to 1633.6 |  |  | met on the schematic |
+|  |  | extracted sbq_int2 | 1632.3 to 1632.8 |  |  | met |
+| Pole Q by ring-down | 14.4 to 17.6 | schematic | 16.026 | 16.029 | 16.021 | met on the schematic |
 |  |  | extracted sbq_int2 | 16.143 | 16.132 | 16.155 | met |
-| Pole Q, 10 mismatch samples | 14.4 to 17.6 | schematic | 16.022 to 16.032 |  |  | met on the schematic |
-|  |  | extracted sbq_int2 | 16.139 to 16.146 |  |  | met |
+| Pole Q, 10 mismatch samples | 14.4 to 17.6 | schematic | 16.018 to 16.034 |  |  | met on the schematic |
+|  |  | extracted sbq_int2 | 16.130 to 16.150 |  |  | met |
 | Gain at the fitted f0, 50 mV tone (dB) | 9 to 11 | schematic | 10.03 | 10.05 | 10.02 | met on the schematic |
 | OTA phase margin, least of four (deg) | at least 60 | schematic | 74.3 | 85.9 | 69.1 | met on the schematic |
 | Start-up, periods after the supply ramp | at most 8 | schematic | 0 | 0 | 0 | met on the schematic |
@@ -96,9 +96,9 @@ greatest value over the samples.
 
 | Corner | Pole frequency (Hz) | Pole Q | Gain at the fitted f0 (dB) |
 |---|---|---|---|
-| tt | 1633.2 to 1633.6 | 16.022 to 16.032 | 10.03 to 10.035 |
-| ss_cold | 1633.4 to 1633.8 | 16.026 to 16.035 | 10.043 to 10.049 |
-| ff_hot | 1633.1 to 1633.4 | 16.018 to 16.028 | 10.021 to 10.026 |
+| tt | 1633.3 to 1633.6 | 16.018 to 16.034 | 10.027 to 10.038 |
+| ss_cold | 1633.5 to 1633.8 | 16.021 to 16.037 | 10.04 to 10.052 |
+| ff_hot | 1633.1 to 1633.4 | 16.014 to 16.029 | 10.018 to 10.03 |
 
 `make crossings` ran each block's shortest bench, and the filter's ring-down, at the crossings of
 the supply and temperature ranges that the corners leave out, on the schematic. The table gives
@@ -107,11 +107,11 @@ the value of each figure that comes closest to its budget, and doc/corners.md gi
 | Block | Figure | Budget | Closest | At | Result |
 |---|---|---|---|---|---|
 | sbq_ota | DC gain (dB) | at least 70 | 90.957 | ff_hot_low_supply | pass |
-| sbq_ota | Unity-gain frequency, 12 pF p1 load (MHz) | at least 0.5 | 0.51796 | ff_high_rc | pass |
+| sbq_ota | Unity-gain frequency, 12 pF p1 load (MHz) | at least 0.5 | 0.5178 | ff_high_rc | pass |
 | sbq_ota | Open-loop phase margin, 10 pF load (deg) | at least 60 (target 65) | 67.928 | ss_low_rc | pass |
 | sbq_ota | Supply current (uA) | at most 12 | 11.475 | ss_hot | pass |
 | sbq_ota | Tail drain-source voltage above saturation (mV) | positive | 85.185 | ss_hot | pass |
-| sbq_ota | Phase margin with integrator load, worst of four (deg) | at least 60 (target 65) | 69.103 | ss_low_rc | pass |
+| sbq_ota | Phase margin with integrator load, worst of four (deg) | at least 60 (target 65) | 69.106 | ss_low_rc | pass |
 | sbq_ota | Gain with the output at agnd+0.4 V (dB) | at least 70 | 86.061 | ff_hot_low_supply | pass |
 | sbq_ota | Gain with the output at agnd-0.4 V (dB) | at least 70 | 87.888 | ss_hot | pass |
 | sbq_ota | Sink and cascode above saturation, output at agnd-0.4 V (mV) | positive | 23.608 | ss_hot | pass |
@@ -150,8 +150,8 @@ stability bench of `signoff run signoff/shiftlessbiquad.toml`, on the schematic.
 | Phase margin (deg) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | OTA1, clocks held in p1 | 83.9 | 93.8 | 81.3 |
-| OTA1, clocks held in p2 | 91.4 | 99.5 | 86.2 |
-| OTA2, clocks held in p1 | 88.7 | 98.8 | 85.6 |
+| OTA1, clocks held in p2 | 91.3 | 99.5 | 86.2 |
+| OTA2, clocks held in p1 | 88.7 | 98.9 | 85.6 |
 | OTA2, clocks held in p2 | 74.3 | 85.9 | 69.1 |
 
 ## Model
@@ -172,16 +172,16 @@ of `signoff run signoff/shiftlessbiquad.toml`. The transistor figures are from t
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Pole frequency, model (Hz) |  | 1633.451 | 1633.642 | 1633.250 |
-| Pole frequency, transistors on the schematic (Hz) |  | 1633.458 | 1633.636 | 1633.271 |
-| Pole frequency error of the model (%) | at most 0.5 | 0.00038 | 0.00041 | 0.0012 |
+| Pole frequency, transistors on the schematic (Hz) |  | 1633.458 | 1633.635 | 1633.270 |
+| Pole frequency error of the model (%) | at most 0.5 | 0.00038 | 0.00042 | 0.0012 |
 | Pole Q, model |  | 16.0265 | 16.0277 | 16.0238 |
-| Pole Q, transistors on the schematic |  | 16.0262 | 16.0295 | 16.0220 |
-| Pole Q error of the model (%) | at most 5 | 0.0018 | 0.011 | 0.012 |
-| Largest error of the model's magnitude, 200 Hz to 3 kHz (dB) | at most 0.5 (stretch) | 0.0014 | 0.009 | 0.0087 |
+| Pole Q, transistors on the schematic |  | 16.0262 | 16.0295 | 16.0211 |
+| Pole Q error of the model (%) | at most 5 | 0.0014 | 0.011 | 0.017 |
+| Largest error of the model's magnitude, 200 Hz to 3 kHz (dB) | at most 0.5 (stretch) | 0.0014 | 0.0091 | 0.0085 |
 | OTA1 DC gain, AC run on the schematic (dB) |  | 94.2 | 93.6 | 93.6 |
-| OTA1 unity-gain frequency, AC run on the schematic (MHz) |  | 0.732 | 0.831 | 0.649 |
+| OTA1 unity-gain frequency, AC run on the schematic (MHz) |  | 0.731 | 0.829 | 0.649 |
 | OTA2 DC gain, AC run on the schematic (dB) |  | 94.2 | 93.6 | 93.6 |
-| OTA2 unity-gain frequency, AC run on the schematic (MHz) |  | 0.777 | 0.876 | 0.696 |
+| OTA2 unity-gain frequency, AC run on the schematic (MHz) |  | 0.777 | 0.874 | 0.695 |
 
 ![Sampled-output magnitude of the model against H(z) at tt](img/response.png)
 
@@ -208,10 +208,15 @@ noise bench of `signoff run signoff/shiftlessbiquad.toml`, on the schematic.
 | kT/C of CF (uV rms) |  | 32 | 27 | 38 |
 | kT/C of the held input (uV rms) |  | 28 | 23 | 33 |
 | kT/C, all parts (uV rms) |  | 183 | 152 | 219 |
-| OTA1 (uV rms) |  | 469 | 358 | 682 |
-| OTA2 (uV rms) |  | 358 | 274 | 518 |
-| Output noise, 0 to 4 kHz (uV rms) | at most 300 (stretch) | 618 | 475 | 883 |
+| OTA1 (uV rms) |  | 376 | 304 | 541 |
+| OTA2 (uV rms) |  | 288 | 233 | 412 |
+| Output noise, 0 to 4 kHz (uV rms) | at most 300 (stretch) | 508 | 412 | 714 |
 | Resistor noise ratio |  | 1.000 | 1.000 | 1.000 |
+
+The estimate misses the stretch row of 300 uV rms at every corner. Most of it is the wideband noise
+of each OTA that its integrator samples at the end of p1. The design notes give what dominates it
+and three attempts, of which the one that meets the row needs larger OTAs and a new drawing of
+sbq_int2.
 
 ## Blocks
 
@@ -262,8 +267,10 @@ its temperature changed to -40 C, because that crossing is not a corner of the c
 ### sbq_bias
 
 A cascode NMOS mirror of the bench current gives vbn = 0.696 V and vbnc = 0.916 V at tt and draws
-3.22 uA with the bench current (budget 4 uA). A cascoded unit copy carries 0.99 to 1.00 uA, and a
-plain one 1.02 to 1.11 uA, depending on its drain voltage (bias bench at the three corners).
+3.22 uA with the bench current (budget 4 uA). vbn reaches the OTAs through a 1 MOhm, 4 pF low-pass
+(about 40 kHz), which keeps the reference's noise out of the second-stage sinks. A cascoded unit
+copy carries 0.99 to 1.00 uA, and a plain one 1.02 to 1.11 uA, depending on its drain voltage (bias
+bench at the three corners).
 
 ### sbq_cap_int1 and sbq_cap_int2
 
