@@ -75,8 +75,8 @@ drawn by `make png`.
 One ring-down of the filter with the extracted sbq_int2 at tt (55 clock periods with the time step
 capped at 0.5 us) takes 61 s of CPU time on one thread (`signoff sim signoff/sbq_int2.toml ringdown
 --corner tt --samples 0`). On 8 cores the whole of .ci/run, from a clean
-clone with an empty HOME, took 283 s of wall time: the layout build, pytest, both sign-off runs
-(about 2 minutes each for their benches) and the planted faults.
+clone with an empty HOME, took 571 s of wall time: the layout build, pytest, both sign-off runs
+(about 4 minutes each for their benches) and the planted faults.
 
 The curves and block figures are in the [datasheet](doc/datasheet.md), and the block figures at
 the crossings of the ranges and the filter figures over mismatch at every corner are in
