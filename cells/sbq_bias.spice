@@ -23,15 +23,19 @@ XM5 vbnc mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29
 XM6 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Filter the vbn line
-* The reference's own noise reaches every second-stage sink through the 8:1 mirror, and the OTA
-* refers it to its input with a gain that rises with frequency, so vbn is filtered at about 40 kHz
-* (1 MOhm into 4 pF, four MIM units). The filter also keeps the tails' switching kickback out of the
-* reference loop. res_high_po, because the res_xhigh_po model loses its temperature coefficient in
-* ngspice.
-XR1 ibias vbn vss sky130_fd_pr__res_high_po_0p35 l=985
+* The reference's own noise reaches every second-stage sink through the mirror, and the OTA
+* refers it to its input with a gain that rises with frequency, so vbn is filtered at about 10 kHz
+* (2 MOhm into 8 pF, eight MIM units), below the closed-loop band of the integrators. The filter also
+* keeps the tails' switching kickback out of the reference loop. res_high_po, because the res_xhigh_po
+* model loses its temperature coefficient in ngspice.
+XR1 ibias vbn vss sky130_fd_pr__res_high_po_0p35 l=1970
 XC1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 XC2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 XC3 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 XC4 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+XC5 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+XC6 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+XC7 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+XC8 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 .ends sbq_bias

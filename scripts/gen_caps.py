@@ -15,8 +15,9 @@ GRID_UM = 0.01
 # Fractional units take the most square shape within this area error
 FRACTION_TOLERANCE = 20e-6
 
-# Unit capacitor, square and close to 0.5 pF
-UNIT_SIDE_UM = 15.66
+# Unit capacitor, square, about 0.55 pF: 10 % above the first 0.5 pF unit, which lowers the
+# kT/C noise by 5 %
+UNIT_SIDE_UM = 16.43
 
 # Estimated wire loads
 # Bottom plate: met3 over substrate, 12.4 aF/um2 of area plus 41 aF/um of edge from the
