@@ -27,10 +27,11 @@ SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
 DEVICES = {
     "nfet_01v8": {"polarity": 1, "widths": {length: WIDTH for length in LENGTHS}},
     "pfet_01v8": {"polarity": -1, "widths": {length: WIDTH for length in LENGTHS}},
+    "nfet_01v8_lvt": {"polarity": 1, "widths": {length: WIDTH for length in LENGTHS}},
 }
 
-# Unit sink device of the bias interface
-UNIT = {"kind": "nfet_01v8", "w": 1.0, "l": 2.0}
+# Unit sink of the bias interface, and the long finger of the second-stage sink
+UNITS = [{"kind": "nfet_01v8", "w": 1.0, "l": 2.0}, {"kind": "nfet_01v8", "w": 1.0, "l": 4.0}]
 
 
 def table_path(kind, width, length):
@@ -123,7 +124,8 @@ def main():
     jobs = {}
     for kind, setup in DEVICES.items():
         jobs[kind] = [(width, length) for length, width in setup["widths"].items()]
-    jobs[UNIT["kind"]].append((UNIT["w"], UNIT["l"]))
+    for unit in UNITS:
+        jobs[unit["kind"]].append((unit["w"], unit["l"]))
 
     # Sweep each kind in one ngspice run
     for count, (kind, devices) in enumerate(jobs.items(), start=1):

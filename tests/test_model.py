@@ -104,12 +104,12 @@ def test_model_refuses_unset_parameters(tmp_path):
 def test_capacitor_ratios_of_the_arrays():
     netlist = "\n".join((ROOT / "cells" / name).read_text() for name in ("sbq_cap_int1.spice", "sbq_cap_int2.spice"))
     plain = capacitor_ratios(netlist, 0.0, 2e-15)
-    unit = 15.66 ** 2
+    unit = 16.43 ** 2
     assert plain.d == pytest.approx(15 / 12, rel=1e-12)
     assert plain.f == pytest.approx(1 / 12, rel=1e-12)
-    assert plain.c == pytest.approx((14 + 8.62 * 9.17 / unit) / 12, rel=1e-12)
-    assert plain.i == pytest.approx((1 + 11.69 * 12.20 / unit) / 12, rel=1e-12)
-    assert plain.g == pytest.approx((2 + 11.38 * 11.47 / unit) / 12, rel=1e-12)
+    assert plain.c == pytest.approx((14 + 9.06 * 9.61 / unit) / 12, rel=1e-12)
+    assert plain.i == pytest.approx((1 + 12.23 * 12.84 / unit) / 12, rel=1e-12)
+    assert plain.g == pytest.approx((2 + 11.81 * 12.17 / unit) / 12, rel=1e-12)
 
     # top-plate wire loads, 2 fF on each capacitor, over CA and CB
     assert plain.p1 == pytest.approx(6e-15 / (12 * unit * 2e-15), rel=1e-9)
@@ -117,7 +117,7 @@ def test_capacitor_ratios_of_the_arrays():
 
     # the kit's dw enlarges the fractional units less than the whole ones
     widened = capacitor_ratios(netlist, 0.15, 2e-15)
-    assert widened.c == pytest.approx((14 + 8.77 * 9.32 / 15.81 ** 2) / 12, rel=1e-12)
+    assert widened.c == pytest.approx((14 + 9.21 * 9.76 / 16.58 ** 2) / 12, rel=1e-12)
     assert widened.d == pytest.approx(plain.d, rel=1e-12)
 
 

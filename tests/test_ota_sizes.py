@@ -49,7 +49,7 @@ def test_same_devices(sizing, cell):
     assert sorted(sizing) == sorted(cell)
 
 
-@pytest.mark.parametrize("name", ["M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "CC", "RZ"])
+@pytest.mark.parametrize("name", ["M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "CC1", "CC2", "RZ"])
 def test_sizes_match(sizing, cell, name):
     printed = sizing[name]
     fields, comment = cell[name]
