@@ -142,3 +142,55 @@ sampled variance. The bench now integrates the measured density above fs/2 throu
 closed loop. It also took OTA2's in-band noise at the end of p1, the end of p2 and the middle of
 p2 as one value, although the later samples come a half and a quarter period after it. Each now
 carries its own delay, which tests/test_noise.py checks against a time-domain run.
+
+## Low-noise OTA
+
+The OTA was sized again against the noise row, the beta GBW budget of 80 kHz and the 10 uA of each
+OTA. Every trial below ran the noise and stability benches of signoff/shiftlessbiquad.toml with
+ota_ac and ota_swing of benches/blocks, on a copy of the project with the trial cells
+(`signoff sim CONFIG noise stability --corner C --samples 0`). Each keeps a 52.1 pF Miller capacitor,
+cap_mim_m3_1 with cap_mim_m3_2 over the same 114 um square, and vbn filtered at 10 kHz (2 MOhm into
+8 pF).
+
+| Trial | Change from the row above | Noise tt / ss_cold / ff_hot (uV rms) | Least phase margin, ff_hot (deg) | OTA current, tt (uA) |
+|---|---|---|---|---|
+| D | pair W64/L4 lvt, mirror W24/L4, tail 6 units, driver W32/L1, sink W3/L2, Rz 22 kOhm | 288 / 209 / 323 | 64.5 | 9.28 |
+| E5 | sink as six fingers of W1/L4 | 250 / 222 / 318 | 65.3 | 9.69 |
+| H04 | pair W96/L4, driver W64/L1, Rz 19.4 kOhm | 259 / not run / 300 | 63.0 | 9.70 |
+| K1 | as H04 with driver W96, cascode of four units | 254 / 206 / 304 | 65.1 | 9.73 |
+| L1 | as K1, unit capacitor 10% larger | 248 / 201 / 297 | 63.9 | 9.73 |
+| P0 | as L1, driver W256/L1, Rz 19 kOhm | 249 / 195 / 296 | 66.2 | 9.73 |
+
+P0 is adopted. It meets the stretch row of 300 uV at every corner and the plan's 250 uV at tt,
+but not the plan's 285 uV at ff_hot, where kT/C alone is 209 uV and the OTAs add 202 uV. Several
+things were learned on the way:
+
+- A regular-Vt pair left the tail 18 mV above saturation at ss_cold, so the pair is lvt (tail
+  165 mV above saturation at ss_cold).
+- A mirror of W8/L4 put M2 into triode at ss_cold. The OTA then sat 62 mV off agnd and the servo
+  of the noise bench refused the run. W24/L4 keeps it saturated.
+- The sink's flicker noise was 14% of the sampled variance with W1/L2 fingers. Six fingers of
+  W1/L4 have four times the gate area and carry 3.4 uA against 3.0 uA of the L2 copies, because the
+  longer fingers sit at the same gate voltage with less short-channel loss. The extra current
+  lowers the sink's share as well, since the input-referred noise of the second stage falls as its
+  current rises (five such fingers gave 306 uV at tt). The cascode is four units wide, so the sink
+  stays 19 mV above saturation at ss_cold with the output at agnd - 0.4 V.
+- The nulling resistor moves the noise in opposite directions at tt and ff_hot. A longer Rz
+  lowers the noise at tt and raises it at ff_hot, where gm6 is lower and the resistor corner is
+  low (Rz 22.6 kOhm gave 242 uV at tt and 397 uV at ff_hot). A wider driver raises gm6, which
+  buys phase margin at ff_hot for a shorter Rz. 19 kOhm with W256 balances the two corners.
+- A narrow, long driver lowered the phase margin below 60 degrees in p2 at ff_hot.
+
+The estimate passes the OTA's input-referred density through a one-pole loop of bandwidth
+beta GBW. On the 10 pF load of the noise bench, the true loop G / (1 + beta G) from the same AC
+run gives 0.73 to 1.43 times the one-pole variance across the trials at tt and ff_hot, and more
+than the one-pole figure where the phase margin is low. So the estimate is not a bound, and the
+time-domain cross-check (`make noise_check`) is recorded in doc/corners.md.
+
+## Miller fault on the stacked capacitor
+
+The planted fault typed the single-layer Miller capacitor at half its area. The stacked capacitor
+has two devices, so the fault now leaves out the upper one (XCC2), the slip of a designer who types
+the stack as one layer. CC is then 26 pF, and OTA2 in p2 has 53.9 degrees at ff_hot against the
+row's 60. The margin with half the capacitor is much larger than it was at 7 pF, so tt (69.9
+degrees) and ss_cold (94.9) pass, and only ff_hot catches it.
