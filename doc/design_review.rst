@@ -150,3 +150,40 @@ Each case below has its test or run.
      - shared_ground is kept from the signal nets like vg, cf_signal leaves the array on met3 by
        the shortest way, and the model is compared with the schematic transistors.
      - extracted Q at every corner and over mismatch in signoff/sbq_int2.toml.
+
+Review of the plan for the low-noise OTA
+----------------------------------------
+
+The plan for the low-noise OTA, the second channel and the whole channel drawn was read against the
+specification, the plan's budgets and the figures of the first channel, by hand calculation. The
+rows below are the findings that bear on the OTA. The findings on the second channel and its
+divider come with that channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 30 27
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A Miller capacitor near 45 pF with the first channel's pair (gm1 of 29 to 37 uS) gives a
+       loop crossover in p1 of 38 to 50 kHz, so at a 16 kHz clock p1 lasts 7.5 to 9.8 time
+       constants and Q falls by about 0.7%.
+     - moderate
+     - The pair is an lvt W96/L4 pair with a tail of six units, gm1 of 76 uS at tt against
+       2 pi 210 kHz CC (68.8 uS at 52.1 pF). The crossover in p1 is 86.5 kHz at tt and 80.5 kHz
+       at ff_hot. It falls to 64 to 77 kHz at the hot crossings with 1.62 V, which the design notes
+       record as a miss of the budget.
+     - stability bench (fu of OTA1 in p1) at every corner; ota_loop at the crossings
+       (``make crossings``); ``tests/test_ota_sizes.py`` for the sizes.
+   * - A 45 pF Miller capacitor leaves the OTAs about 193 uV at ff_hot, 292 uV in all, 8 uV under
+       the stretch row before any parasitic is counted.
+     - moderate
+     - The Miller capacitor is 52.1 pF, cap_mim_m3_1 and cap_mim_m3_2 stacked over one 114 um
+       square. The driver is wide (gm6 61 uS against gm7 43 uS), the sink is six long fingers,
+       vbn is filtered at 10 kHz and the unit capacitor is 10% larger. The estimate is 249, 195
+       and 296 uV rms at tt, ss_cold and ff_hot, which misses the plan's 285 uV at ff_hot but
+       meets the row.
+     - noise bench (vout_uvrms) at every corner in signoff/shiftlessbiquad.toml; ``make
+       noise_check`` for the estimate's sampling in the time domain.

@@ -53,8 +53,8 @@ def scaled(name, factor):
 # block, bench, figure, value, low bound, high bound, budget words
 FIGURES = [
     ("sbq_ota", "ota_ac", "DC gain (dB)", scaled("gain_db", 1), 70, None, "at least 70"),
-    ("sbq_ota", "ota_ac", "Unity-gain frequency, 12 pF p1 load (MHz)", scaled("ugf_12p_hz", 1e-6), 0.5, None,
-     "at least 0.5"),
+    ("sbq_ota", "ota_loop", "Loop crossover in p1, beta GBW, lower of two (kHz)",
+     lambda values: 1e-3 * min(values["fc_p1_ota1"], values["fc_p1_ota2"]), 80, None, "at least 80"),
     ("sbq_ota", "ota_ac", "Open-loop phase margin, 10 pF load (deg)", scaled("pm_open", 1), 60, None,
      "at least 60 (target 65)"),
     ("sbq_ota", "ota_ac", "Supply current (uA)", scaled("i_ua", 1), None, None,

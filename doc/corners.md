@@ -34,26 +34,28 @@ positive here, so that a device leaving saturation shows up before the gain fall
 
 | Block | Bench | Figure | ss_hot | ff_cold | ff_hot_low_supply | ss_low_rc | ff_high_rc | Budget | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| sbq_ota | ota_ac | DC gain (dB) | 91.158 | 95.595 | 90.957 | 91.158 | 90.957 | at least 70 | pass |
-| sbq_ota | ota_ac | Unity-gain frequency, 12 pF p1 load (MHz) | 0.60007 | 0.86037 | 0.56784 | 0.66227 | 0.5178 | at least 0.5 | pass |
-| sbq_ota | ota_ac | Open-loop phase margin, 10 pF load (deg) | 72.934 | 77.557 | 72.127 | 67.928 | 76.687 | at least 60 (target 65) | pass |
-| sbq_ota | ota_ac | Supply current (uA) | 11.475 | 10.589 | 10.606 | 11.475 | 10.606 | at most 12 | pass |
-| sbq_ota | ota_ac | Tail drain-source voltage above saturation (mV) | 85.185 | 225.27 | 125.08 | 85.185 | 125.08 | positive | pass |
-| sbq_ota | ota_loop | Phase margin with integrator load, worst of four (deg) | 73.721 | 77.675 | 73.027 | 69.106 | 77.249 | at least 60 (target 65) | pass |
-| sbq_ota | ota_swing | Gain with the output at agnd+0.4 V (dB) | 86.204 | 92.388 | 86.061 | 86.204 | 86.061 | at least 70 | pass |
-| sbq_ota | ota_swing | Gain with the output at agnd-0.4 V (dB) | 87.888 | 96.505 | 89.669 | 87.888 | 89.669 | at least 70 | pass |
-| sbq_ota | ota_swing | Sink and cascode above saturation, output at agnd-0.4 V (mV) | 23.608 | 43.419 | 44.162 | 23.608 | 44.162 | positive | pass |
+| sbq_ota | ota_ac | DC gain (dB) | 96.026 | 96.253 | 95.786 | 96.027 | 95.784 | at least 70 | pass |
+| sbq_ota | ota_loop | Loop crossover in p1, beta GBW, lower of two (kHz) | 76.623 | 98.006 | 71.479 | 86.195 | 64.22 | at least 80 | miss at ss_hot, ff_hot_low_supply, ff_high_rc |
+| sbq_ota | ota_ac | Open-loop phase margin, 10 pF load (deg) | 76.517 | 100.39 | 73.716 | 64.096 | 84.68 | at least 60 (target 65) | pass |
+| sbq_ota | ota_ac | Supply current (uA) | 9.6551 | 9.6878 | 8.9113 | 9.6551 | 8.9113 | at most 10 at tt, not held at the crossings | pass |
+| sbq_ota | ota_ac | Tail drain-source voltage above saturation (mV) | 206.58 | 366 | 255.9 | 206.58 | 255.9 | positive | pass |
+| sbq_ota | ota_loop | Phase margin with integrator load, worst of four (deg) | 78.353 | 93.624 | 76.156 | 68.375 | 85.004 | at least 60 (target 65) | pass |
+| sbq_ota | ota_swing | Gain with the output at agnd+0.4 V (dB) | 91.987 | 93.712 | 91.726 | 91.988 | 91.726 | at least 70 | pass |
+| sbq_ota | ota_swing | Gain with the output at agnd-0.4 V (dB) | 94.318 | 96.776 | 95.335 | 94.318 | 95.333 | at least 70 | pass |
+| sbq_ota | ota_swing | Sink and cascode above saturation, output at agnd-0.4 V (mV) | 23.875 | 32.805 | 43.255 | 23.875 | 43.255 | positive | pass |
 | sbq_tgate | tgate_ron | On-resistance over agnd +-0.25 V, largest (kOhm) | 3.4574 | 1.195 | 2.0641 | 3.4574 | 2.0641 | at most 10 | pass |
 | sbq_clkgen | clkgen | Gap between any p1 and any p2 line (ns) | 17.355 | 6.8586 | 12.554 | 17.355 | 12.554 | at least 5 | pass |
 | sbq_clkgen | clkgen | Early edge ahead of its phase (ns) | 8.3451 | 3.2108 | 6.0528 | 8.3451 | 6.0528 | at least 2 | pass |
 | sbq_clkgen | clkgen | Edges at the switch gates, 10 to 90% (ns) | 0.4336 | 0.29155 | 0.3617 | 0.4336 | 0.3617 | at most 2 | pass |
 | sbq_clkgen | clkgen | Supply current, average (uA) | 0.044031 | 0.015514 | 1.0086 | 0.044031 | 1.0086 | at most 2 | pass |
 | sbq_bias | bias | Supply current with the bench current (uA) | 3.1513 | 3.3125 | 3.194 | 3.1513 | 3.194 | at most 4 | pass |
-| sbq_cap_int1/2 | caps | Largest ratio error of c, d, f, i and g (ppm) | not run | not run | not run | 1372.8 | 1357.2 | none | no budget |
-| sbq_biquad | ringdown | Pole frequency (Hz) | 1633.6 | 1633.3 | not run | not run | not run | 1616.67 to 1649.33 | pass |
-| sbq_biquad | ringdown | Pole Q | 16.025 | 16.026 | not run | not run | not run | 14.4 to 17.6 | pass |
+| sbq_cap_int1/2 | caps | Largest ratio error of c, d, f, i and g (ppm) | not run | not run | not run | 1304.1 | 1299.8 | none | no budget |
+| sbq_biquad | ringdown | Pole frequency (Hz) | 1633.7 | 1633.3 | not run | not run | not run | 1616.67 to 1649.33 | pass |
+| sbq_biquad | ringdown | Pole Q | 16.033 | 16.032 | not run | not run | not run | 14.4 to 17.6 | pass |
 
-Every figure meets its budget at every crossing.
+These figures miss their budget:
+
+- Loop crossover in p1, beta GBW, lower of two (kHz) (sbq_ota, ota_loop) at ss_hot, ff_hot_low_supply, ff_high_rc
 
 `make crossings` wrote this table with these commands:
 

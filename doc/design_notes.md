@@ -194,3 +194,14 @@ has two devices, so the fault now leaves out the upper one (XCC2), the slip of a
 the stack as one layer. CC is then 26 pF, and OTA2 in p2 has 53.9 degrees at ff_hot against the
 row's 60. The margin with half the capacitor is much larger than it was at 7 pF, so tt (69.9
 degrees) and ss_cold (94.9) pass, and only ff_hot catches it.
+
+## Loop crossover below 80 kHz at the hot crossings
+
+`make crossings` gives OTA1's loop crossover in p1 (beta GBW) at 76.6 kHz at ss, 105 C, 1.62 V,
+71.5 kHz at ff, 105 C, 1.62 V and 64.2 kHz with high capacitors at the same point, against the
+plan's 80 kHz. The three sign-off corners meet it (80.5 kHz at ff_hot), because the pair's gm/ID
+falls with the thermal voltage at 105 C and the high-capacitor corner raises CC. A seventh tail
+unit would bring 64 kHz back to about 75 kHz but take the OTA to 10.7 uA, over its 10 uA, and a
+smaller second stage raises the noise (see above), so the sizing stays. At the 16 kHz clock of the
+fastest code of channel B, p1 still lasts 12.6 time constants at 64 kHz, a settling error of
+about 3e-6.
