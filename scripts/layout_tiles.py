@@ -36,12 +36,13 @@ OTA_DEVICES = {
 DEVICES = {**TGATE_DEVICES, **OTA_DEVICES}
 
 
-def make_devices(folder):
-    """Draw every device with Magic's generators into folder/NAME.gds."""
+def make_devices(folder, devices=None):
+    """Draw every device (DEVICES unless given) with Magic's generators into folder/NAME.gds."""
+    devices = DEVICES if devices is None else devices
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     lines = []
-    for name, (kind, params) in DEVICES.items():
+    for name, (kind, params) in devices.items():
         device = f"sky130::sky130_fd_pr__{kind}"
         lines += [
             f"load {name} -silent",
@@ -54,7 +55,7 @@ def make_devices(folder):
         script = os.path.join(work, "devices.tcl")
         with open(script, "w") as handle:
             handle.write("\n".join(lines) + "\n")
-        print(f"drawing {len(DEVICES)} devices with Magic")
+        print(f"drawing {len(devices)} devices with Magic")
         subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, script],
                        cwd=work, check=True, capture_output=True, timeout=300)
 
@@ -108,7 +109,7 @@ def tap(cell, x0, y0, x1, y1, kind, wrap=True, margin=0.12):
     across = (y0 + y1) / 2 if along_x else (x0 + x1) / 2
     for layer, size, pitch, edge in (("licon", 0.17, 0.34, margin), ("mcon", 0.17, 0.36, margin)):
         count = int((stop - start - 2 * edge - size) / pitch) + 1
-        first = (start + stop) / 2 - (count - 1) * pitch / 2
+        first = snap((start + stop) / 2 - (count - 1) * pitch / 2)
         for index in range(count):
             along = first + index * pitch
             if along_x:
