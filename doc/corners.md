@@ -74,17 +74,17 @@ at each sign-off corner. The table gives the least and greatest value over the s
 | Corner | Figure | Least | Greatest | Limit | Result |
 |---|---|---|---|---|---|
 | tt | Pole frequency (Hz) | 1633.3 | 1633.6 | 1616.67 to 1649.33 | pass |
-| tt | Pole Q | 16.018 | 16.034 | 14.4 to 17.6 | pass |
-| tt | Gain at the fitted f0 (dB) | 10.027 | 10.038 | 9.0 to 11.0 | pass |
+| tt | Pole Q | 16.03 | 16.055 | 14.4 to 17.6 | pass |
+| tt | Gain at the fitted f0 (dB) | 10.091 | 10.105 | 9.0 to 11.0 | pass |
 | tt | Start-up (periods) | 0 | 0 | at most 8 | pass |
-| ss_cold | Pole frequency (Hz) | 1633.5 | 1633.8 | 1616.67 to 1649.33 | pass |
-| ss_cold | Pole Q | 16.021 | 16.037 | 14.4 to 17.6 | pass |
-| ss_cold | Gain at the fitted f0 (dB) | 10.04 | 10.052 | 9.0 to 11.0 | pass |
+| ss_cold | Pole frequency (Hz) | 1633.4 | 1633.8 | 1616.67 to 1649.33 | pass |
+| ss_cold | Pole Q | 16.026 | 16.037 | 14.4 to 17.6 | pass |
+| ss_cold | Gain at the fitted f0 (dB) | 10.093 | 10.104 | 9.0 to 11.0 | pass |
 | ss_cold | Start-up (periods) | 0 | 0 | at most 8 | pass |
 | ff_hot | Pole frequency (Hz) | 1633.1 | 1633.4 | 1616.67 to 1649.33 | pass |
-| ff_hot | Pole Q | 16.014 | 16.029 | 14.4 to 17.6 | pass |
-| ff_hot | Gain at the fitted f0 (dB) | 10.018 | 10.03 | 9.0 to 11.0 | pass |
-| ff_hot | Start-up (periods) | 0 | 6 | at most 8 | pass |
+| ff_hot | Pole Q | 16.024 | 16.036 | 14.4 to 17.6 | pass |
+| ff_hot | Gain at the fitted f0 (dB) | 10.078 | 10.088 | 9.0 to 11.0 | pass |
+| ff_hot | Start-up (periods) | 0 | 0 | at most 8 | pass |
 
 Every sample meets every limit at every corner.
 
