@@ -1,7 +1,8 @@
 # shiftlessbiquad daily calls
 
 CONFIG := signoff/shiftlessbiquad.toml
-CORE := signoff/sbq_int2.toml
+DRAWN := sbq_int1 sbq_int2
+CORES := $(DRAWN:%=signoff/%.toml)
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -23,27 +24,42 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
+# run sign-off configurations side by side, print their logs in order and fail if any failed
+define side_by_side
+	mkdir -p build/logs
+	for config in $(1); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	codes=""; for pid in $$pids; do wait $$pid; codes="$$codes $$?"; done; \
+	for config in $(1); do cat build/logs/$$(basename $$config .toml).log; done; \
+	echo "exit codes of $(1):$$codes"; \
+	echo "pending rows:"; cat signoff/pending; \
+	for code in $$codes; do [ $$code -eq 0 ] || exit 1; done
+endef
+
 # CI's test command
 test: setup gds
 	$(VENV)/bin/python -m pytest -q tests
-	signoff run $(CONFIG); first=$$?; signoff run $(CORE); second=$$?; \
-	echo "pending rows:"; cat signoff/pending; [ $$first -eq 0 ] && [ $$second -eq 0 ]
+	$(call side_by_side,$(CONFIG) $(CORES))
 
-# drawn core and the schematic that LVS reads, without the estimated wire loads
-gds: build/gds/sbq_int2.gds build/lvs/sbq_int2.spice
+# drawn integrators and the schematics that LVS reads, without the estimated wire loads
+gds: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice)
 
-build/gds/sbq_int2.gds: scripts/layout_int2.py $(VENV)/.done
-	$(VENV)/bin/python scripts/layout_int2.py $@
+build/gds/sbq_%.gds: scripts/layout_%.py scripts/layout_tiles.py scripts/gen_caps.py $(VENV)/.done
+	$(VENV)/bin/python scripts/layout_$*.py $@
 
-build/lvs/sbq_int2.spice: cells/sbq_int2.spice cells/sbq_ota.spice cells/sbq_tgate.spice cells/sbq_cap_int2.spice
+build/lvs/sbq_%.spice: cells/sbq_%.spice cells/sbq_ota.spice cells/sbq_tgate.spice cells/sbq_cap_%.spice
 	mkdir -p build/lvs
 	sed '/^[cC]/d' $^ > $@
 
 layout: gds
-	signoff run $(CORE)
+	$(call side_by_side,$(CORES))
 
 png: gds
-	$(VENV)/bin/python scripts/layout_png.py build/gds/sbq_int2.gds doc/img/sbq_int2_layout.png
+	for cell in $(DRAWN); do \
+	    $(VENV)/bin/python scripts/layout_png.py build/gds/$$cell.gds doc/img/$${cell}_layout.png || exit 1; \
+	done
 
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
@@ -87,4 +103,4 @@ sizes: gmid
 	python3 scripts/size_ota.py
 
 clean:
-	rm -rf build/signoff build/gmid build/gds build/lvs build/magic
+	rm -rf build/signoff build/gmid build/gds build/lvs build/magic build/logs

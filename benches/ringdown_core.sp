@@ -1,4 +1,4 @@
-sbq ring-down bench around the extracted second integrator
+sbq ring-down bench around a drawn integrator
 
 * timing: 125 us period, p1 while clk is high
 .param period=125u
@@ -19,13 +19,16 @@ rinput in_source vin 1k
 * bench current with 0.2 V of compliance, so it never drives ibias above the supply
 bbench vdd ibias i=1u*min(1, max(0, v(vdd, ibias))/0.2)
 
-* schematics of every block but sbq_int2, which signoff supplies as drawn and extracted
+* Every block is included as its schematic. signoff drops the schematic of the integrator that
+* the configuration lists and supplies it as drawn and extracted.
 .include cells/sbq_ota.spice
 .include cells/sbq_tgate.spice
 .include cells/sbq_clkgen.spice
 .include cells/sbq_bias.spice
 .include cells/sbq_cap_int1.spice
+.include cells/sbq_cap_int2.spice
 .include cells/sbq_int1.spice
+.include cells/sbq_int2.spice
 .include cells/sbq_biquad.spice
 xdut vin vout agnd clk rst ibias vdd 0 sbq_biquad
 cload vout 0 2p

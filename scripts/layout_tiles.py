@@ -3,7 +3,9 @@
 import math
 import os
 import subprocess
+import sys
 import tempfile
+from dataclasses import dataclass
 
 import gdstk
 
@@ -123,9 +125,20 @@ def tap(cell, x0, y0, x1, y1, kind, wrap=True, margin=0.12):
         rect(cell, "met1", across - 0.145, y0, across + 0.145, y1)
 
 
-def label(cell, pins, name, layer, x, y):
+def label(cell, name, layer, x, y):
     cell.add(gdstk.Label(name, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
-    pins[name] = (layer, round(x, 3), round(y, 3))
+
+
+def tile_pins(cell):
+    """Pin name: (layer, x, y), read from the tile's own labels."""
+    layers = {value: key for key, value in TEXT.items()}
+    return {text.text: (layers[(text.layer, text.texttype)], round(text.origin[0], 3), round(text.origin[1], 3))
+            for text in cell.labels}
+
+
+def tile_size(cell):
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return round(x1 - x0, 3), round(y1 - y0, 3)
 
 
 class Device:
@@ -156,10 +169,6 @@ class Device:
 
 def center(shape):
     return (shape[0] + shape[2]) / 2, (shape[1] + shape[3]) / 2
-
-
-PINS = {}
-BBOX = {}
 
 
 def load(lib, folder, name):
@@ -204,12 +213,19 @@ def port(cell, name, layer, x, y):
     cell.add(gdstk.Label(name, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
 
-def place_turned(parent, cell, x, y):
-    """Place a tile turned by half a turn with its box's lower left corner at (x, y), and return its pins there."""
-    width, height = BBOX[cell.name][2], BBOX[cell.name][3]
-    parent.add(gdstk.Reference(cell, (x + width, y + height), rotation=math.pi))
-    return {name: (layer, round(x + width - px, 3), round(y + height - py, 3))
-            for name, (layer, px, py) in PINS[cell.name].items()}
+def place_south(parent, cell, x, y, turn=True):
+    """Place a tile with its north edge facing south and its box's lower left corner at (x, y).
+
+    The tile is turned by half a turn, or with turn=False mirrored about its x axis, which keeps
+    the order of its pins along x. Return its pins there.
+    """
+    width, height = tile_size(cell)
+    if turn:
+        parent.add(gdstk.Reference(cell, (x + width, y + height), rotation=math.pi))
+    else:
+        parent.add(gdstk.Reference(cell, (x, y + height), x_reflection=True))
+    return {name: (layer, round((x + width - px) if turn else (x + px), 3), round(y + height - py, 3))
+            for name, (layer, px, py) in tile_pins(cell).items()}
 
 
 def strip_labels(lib, keep):
@@ -218,16 +234,17 @@ def strip_labels(lib, keep):
             cell.remove(*cell.labels)
 
 
-def finish(lib, cell, pins):
-    """Move the cell's lower left corner to the origin and record its pins and box."""
-    (x0, y0), (x1, y1) = cell.bounding_box()
+def shift(cell, dx, dy):
     for polygon in cell.polygons:
-        polygon.translate(-x0, -y0)
+        polygon.translate(dx, dy)
     for item in cell.labels + cell.references:
-        item.origin = (item.origin[0] - x0, item.origin[1] - y0)
-    PINS[cell.name] = {name: (layer, round(x - x0, 3), round(y - y0, 3))
-                       for name, (layer, x, y) in pins.items()}
-    BBOX[cell.name] = (0.0, 0.0, round(x1 - x0, 3), round(y1 - y0, 3))
+        item.origin = (item.origin[0] + dx, item.origin[1] + dy)
+
+
+def finish(lib, cell):
+    """Move the cell's lower left corner to the origin and add it to the library."""
+    (x0, y0), _ = cell.bounding_box()
+    shift(cell, -x0, -y0)
     lib.add(cell)
     return cell
 
@@ -239,7 +256,6 @@ TGATE_PITCH = 2.6
 
 def build_tgate(lib, folder):
     cell = gdstk.Cell("sbq_tgate")
-    pins = {}
     width = TGATE_PITCH
     middle = width / 2
 
@@ -268,8 +284,8 @@ def build_tgate(lib, folder):
     rect(cell, "nsdm", 0, rail_top - 0.5, width, rail_top)
     top = rail_top - 0.125 + 0.18
     rect(cell, "nwell", 0, well_bottom, width, top)
-    label(cell, pins, "vss", "met1", middle, 0.24)
-    label(cell, pins, "vdd", "met1", middle, rail_top - 0.25)
+    label(cell, "vss", "met1", middle, 0.24)
+    label(cell, "vdd", "met1", middle, rail_top - 0.25)
 
     # join drains and sources of both devices, then bring a and b down on met2
     gap_low, gap_high = nfet.strips[0][3] - 0.3, pfet.strips[0][1] + 0.3
@@ -280,7 +296,7 @@ def build_tgate(lib, folder):
         x = middle + side * 0.5
         via1(cell, x, (gap_low + gap_high) / 2)
         rect(cell, "met2", x - 0.13, (gap_low + gap_high) / 2, x + 0.13, top)
-        label(cell, pins, name, "met2", x, top - 0.1)
+        label(cell, name, "met2", x, top - 0.1)
 
     # bring gates up from the bottom edge on met2
     for device, side, name in ((nfet, -1, "on"), (pfet, 1, "onb")):
@@ -289,9 +305,9 @@ def build_tgate(lib, folder):
         via1(cell, x, y, horizontal=True)
         rect(cell, "met1", x, pad[1], middle, pad[3])
         rect(cell, "met2", x - 0.13, 0, x + 0.13, y)
-        label(cell, pins, name, "met2", x, 0.1)
+        label(cell, name, "met2", x, 0.1)
 
-    return finish(lib, cell, pins)
+    return finish(lib, cell)
 
 
 
@@ -377,7 +393,6 @@ def to_rail(cell, strips, y):
 
 def build_ota(lib, folder):
     cell = gdstk.Cell("sbq_ota")
-    pins = {}
     master = {name: load(lib, folder, name) for name in OTA_DEVICES}
 
     # place the Miller capacitor, four units joined by met4 bars
@@ -405,7 +420,7 @@ def build_ota(lib, folder):
     y_p = m3a.diff[0]
     to_rail(cell, [m3a.strips[1], m4a.strips[1], m4b.strips[0], m3b.strips[0]] + m6.source(),
             p_box[1])
-    label(cell, pins, "vdd", "met1", p_box[0] + 0.145, (p_box[1] + p_box[3]) / 2)
+    label(cell, "vdd", "met1", p_box[0] + 0.145, (p_box[1] + p_box[3]) / 2)
 
     # wire mirror, first and out in the pmos row
     mirror_y = gate_line(cell, m3a.pads + m4a.pads + m4b.pads + m3b.pads)
@@ -466,7 +481,7 @@ def build_ota(lib, folder):
         else:
             stack(cell, x, y)
         rect(cell, "met3", x - 0.185, y, x + 0.185, top)
-        label(cell, pins, name, "met3", x, top - 0.2)
+        label(cell, name, "met3", x, top - 0.2)
 
     # drop out to the capacitor bottom plate
     via2(cell, out_x, y_p + 2.0)
@@ -474,9 +489,9 @@ def build_ota(lib, folder):
 
     # The integrators take vss from the ring beside the signal pins, and vdd out on met4 to the
     # west edge, so keep met4 clear of the row between the vdd pin and that edge.
-    label(cell, pins, "vss", "met1", (inn_x + out_x) / 2, s_box[3] - 0.145)
+    label(cell, "vss", "met1", (inn_x + out_x) / 2, s_box[3] - 0.145)
 
-    return finish(lib, cell, pins)
+    return finish(lib, cell)
 
 
 # draw the unit capacitor tile
@@ -519,3 +534,408 @@ def unit_cell(name, size, tracks):
                 box(cell, "via3", x, y, 0.2, 0.2)
     return cell
 
+
+# draw a capacitor array
+
+# Size the pads, the mesh gaps and the straps
+PAD = 2.0
+MESH_GAP = 0.4
+VIA2_GAP = 0.2
+STRAP2_WIDTH = 0.8
+STRAP5_WIDTH = 1.6
+BUS_WIDTH = 2.0
+CHANNEL_WIDTH = 0.4
+SHIELD_WIDTH = 1.2
+
+
+@dataclass
+class ArrayPlan:
+    """Placement map and straps of one capacitor array.
+
+    The map is read north row first, columns west to east. A capital letter is a whole unit of
+    its capacitor, the small letter its fractional unit and D a dummy, and a ring of dummies
+    surrounds the map. Each capacitor's top plate lifts to met5 straps at its row offset, which
+    run east over the ring to a met4 bus. Each bottom plate drops to met2 straps at its column
+    offset, joined on a met1 bus under the south ring, and one strap runs on to a met3 pad. The
+    channel capacitor instead leaves its unit on met3 down the gap east of its column.
+    """
+    name: str
+    arrangement: list
+    letters: dict
+    top_track: dict
+    bottom_track: dict
+    bus_offset: dict
+    pin_column: dict
+    buses: dict
+    bus_of: dict
+    channel: str = ""
+
+    def __post_init__(self):
+        self.rows = len(self.arrangement)
+        self.columns = len(self.arrangement[0].split())
+        self.ring_i, self.ring_j = self.columns // 2 + 1, self.rows // 2 + 1
+        self.ring_east = self.ring_i * PITCH + UNIT[0] / 2 + M3_SURROUND
+        self.east_edge = self.ring_east + max(self.buses.values()) + BUS_WIDTH / 2 + 3.0
+        self.pad_top = -self.ring_j * PITCH - UNIT[1] / 2 - 1.57
+        self.pad_bottom = self.pad_top - PAD
+        self.origin = (-self.ring_east, self.pad_bottom)
+
+    def kind(self, i, j):
+        if abs(i) == self.ring_i or abs(j) == self.ring_j:
+            return "D"
+        return self.arrangement[self.ring_j - 1 - j].split()[i + self.ring_i - 1]
+
+    def prefix(self, kind):
+        return self.letters.get(kind.upper())
+
+    def sites(self):
+        return [(i, j) for j in range(-self.ring_j, self.ring_j + 1)
+                for i in range(-self.ring_i, self.ring_i + 1)]
+
+    def site_of(self, prefix):
+        return next(site for site in self.sites() if self.prefix(self.kind(*site)) == prefix)
+
+
+def build_array(lib, plan):
+    """Draw the array and return it with its pins, in its own coordinates."""
+    sizes = unit_sizes(plan.name)
+    half = UNIT[0] / 2
+    full = unit_cell(f"{plan.name}_unit", UNIT, sorted(set(plan.top_track.values())))
+    masters, size = {"D": full}, {"D": UNIT}
+    for letter, prefix in plan.letters.items():
+        masters[letter], size[letter] = full, UNIT
+        small = letter.lower()
+        if any(small in row.split() for row in plan.arrangement):
+            size[small] = sizes[prefix][-1]
+            masters[small] = unit_cell(f"{plan.name}_{prefix}_small", size[small], [plan.top_track[prefix]])
+    lib.add(*dict.fromkeys(masters.values()))
+    top = gdstk.Cell(plan.name)
+    sites = set(plan.sites())
+
+    # place the units
+    for i, j in plan.sites():
+        top.add(gdstk.Reference(masters[plan.kind(i, j)], (i * PITCH, j * PITCH)))
+
+    # join the dummies: met3, met4 and a via3 column across every gap between two of them
+    channel_x, channel_j = None, None
+    if plan.channel:
+        ci, channel_j = plan.site_of(plan.channel)
+        channel_x = ci * PITCH + PITCH / 2
+    for i, j in sites:
+        if plan.kind(i, j) != "D":
+            continue
+        assert any(plan.kind(i + di, j + dj) == "D" for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1))
+                   if (i + di, j + dj) in sites), f"dummy ({i}, {j}) has no dummy beside it"
+        for di, dj in ((1, 0), (0, 1)):
+            if (i + di, j + dj) not in sites or plan.kind(i + di, j + dj) != "D":
+                continue
+            x, y = i * PITCH, j * PITCH
+            if di:
+                gap = (x + half, y - 6.0, x + PITCH - half, y + 6.0)
+                rect(top, "met4", gap[0] - 1.0, gap[1], gap[2] + 1.0, gap[3])
+            else:
+                gap = (x - 6.0, y + half, x + 6.0, y + PITCH - half)
+                rect(top, "met4", gap[0], gap[1] - 1.0, gap[2], gap[3] + 1.0)
+            if di and channel_x is not None and j < channel_j and x < channel_x < x + PITCH:
+                continue  # leave the channel open on met3
+            rect(top, "met3", *gap)
+            cx, cy = (gap[0] + gap[2]) / 2, (gap[1] + gap[3]) / 2
+            if di:
+                via_array(top, "via3", cx - 0.1, gap[1] + 0.2, cx + 0.1, gap[3] - 0.2, 0.2, 0.4)
+            else:
+                via_array(top, "via3", gap[0] + 0.2, cy - 0.1, gap[2] - 0.2, cy + 0.1, 0.2, 0.4)
+
+    # Fill every gap between top plates with an agnd met4 mesh, which hides the plate edges
+    # and the met2 straps from the met5 straps above
+    east, north = half + M3_SURROUND + MESH_GAP, half + M3_SOUTH + MESH_GAP
+    outer_x = plan.ring_i * PITCH + half + M3_SURROUND
+    outer_y = plan.ring_j * PITCH + half + M3_SURROUND
+    for i in range(-plan.ring_i, plan.ring_i):
+        rect(top, "met4", i * PITCH + east, -outer_y - M3_SOUTH + M3_SURROUND, (i + 1) * PITCH - east, outer_y)
+    for j in range(-plan.ring_j, plan.ring_j):
+        rect(top, "met4", -outer_x, j * PITCH + east, outer_x, (j + 1) * PITCH - north)
+
+    # Keep every strap crossing over a small unit inside its plates, because the mesh does not
+    # reach into its site.
+    reach_x = max(abs(offset) for offset in plan.bottom_track.values()) + STRAP2_WIDTH / 2
+    reach_y = max(abs(offset) for offset in plan.top_track.values()) + STRAP5_WIDTH / 2
+    for kind, (width, length) in size.items():
+        assert width / 2 + M3_SURROUND >= reach_x and length / 2 >= reach_y, f"straps stick out of {kind}"
+
+    # drop the bottom plates to met2 straps
+    straps = {}
+    for i, j in plan.sites():
+        prefix = plan.prefix(plan.kind(i, j))
+        if prefix not in plan.bottom_track:
+            continue
+        x = i * PITCH + plan.bottom_track[prefix]
+        y = j * PITCH - size[plan.kind(i, j)][1] / 2 - VIA2_GAP - 0.1
+        via_array(top, "via2", x - 0.3, y - 0.1, x + 0.3, y + 0.1, 0.2, 0.4)
+        straps.setdefault((prefix, i), []).append(y)
+
+    # run the straps south to the met1 buses, and one of each capacitor on to its pad
+    pins = {}
+    bus_ends = {}
+    for (prefix, i), ys in straps.items():
+        x = i * PITCH + plan.bottom_track[prefix]
+        bus_y = -plan.ring_j * PITCH + plan.bus_offset[prefix]
+        pinned = plan.pin_column[prefix] == i
+        low = plan.pad_bottom + 0.3 if pinned else bus_y - 0.5
+        rect(top, "met2", x - STRAP2_WIDTH / 2, low, x + STRAP2_WIDTH / 2, max(ys) + 0.2)
+        via_array(top, "via1", x - 0.3, bus_y - 0.4, x + 0.3, bus_y + 0.4, 0.15, 0.32)
+        bus_ends.setdefault(prefix, []).append(x)
+        if pinned:
+            rect(top, "met3", x - PAD / 2, plan.pad_bottom, x + PAD / 2, plan.pad_top)
+            via_array(top, "via2", x - 0.3, plan.pad_bottom + 0.5, x + 0.3, plan.pad_top - 0.5, 0.2, 0.4)
+            pins[f"{prefix}_bottom"] = ("met2", x, plan.pad_bottom + PAD / 2)
+    for prefix, xs in bus_ends.items():
+        bus_y = -plan.ring_j * PITCH + plan.bus_offset[prefix]
+        rect(top, "met1", min(xs) - 0.5, bus_y - 0.5, max(xs) + 0.5, bus_y + 0.5)
+
+    # take the channel capacitor's bottom plate out on met3 down the gap, under an agnd met4 shield
+    if plan.channel:
+        ci, cj = plan.site_of(plan.channel)
+        south = cj * PITCH - UNIT[1] / 2 - M3_SOUTH
+        rect(top, "met3", ci * PITCH + half, south, channel_x + CHANNEL_WIDTH / 2, south + 0.8)
+        rect(top, "met3", channel_x - CHANNEL_WIDTH / 2, plan.pad_top, channel_x + CHANNEL_WIDTH / 2, south + 0.8)
+        rect(top, "met3", channel_x - PAD / 2, plan.pad_bottom, channel_x + PAD / 2, plan.pad_top)
+        rect(top, "met4", channel_x - SHIELD_WIDTH / 2, -plan.ring_j * PITCH,
+             channel_x + SHIELD_WIDTH / 2, south + 1.0)
+        pins[f"{plan.channel}_bottom"] = ("met3", channel_x, plan.pad_bottom + PAD / 2)
+
+    # lift the top plates to met5 straps that run east over the ring, each onto its bus
+    reach = {}
+    for i, j in plan.sites():
+        prefix = plan.prefix(plan.kind(i, j))
+        if prefix is None:
+            continue
+        y = j * PITCH + plan.top_track[prefix]
+        for dx in VIA4_X:
+            box(top, "via4", i * PITCH + dx, y, 0.8, 0.8)
+        reach[(prefix, j)] = min(reach.get((prefix, j), i), i)
+    bus_x = {bus: plan.ring_east + offset for bus, offset in plan.buses.items()}
+    bus_rows = {}
+    for (prefix, j), i in reach.items():
+        y = j * PITCH + plan.top_track[prefix]
+        rect(top, "met5", i * PITCH + VIA4_X[0] - 0.8, y - STRAP5_WIDTH / 2, plan.east_edge, y + STRAP5_WIDTH / 2)
+        box(top, "via4", bus_x[plan.bus_of[prefix]], y, 0.8, 0.8)
+        bus_rows.setdefault(plan.bus_of[prefix], []).append(y)
+
+    # join the rows on the met4 buses, whose south ends are the pins
+    for bus, ys in bus_rows.items():
+        x = bus_x[bus]
+        rect(top, "met4", x - BUS_WIDTH / 2, min(ys) - 1.0, x + BUS_WIDTH / 2, max(ys) + 1.0)
+        pins[f"{bus}_top"] = ("met4", x, min(ys))
+    pins["agnd"] = ("met4", plan.ring_i * PITCH, -plan.ring_j * PITCH - 6.0)
+
+    # move the origin to the lower left corner
+    shift(top, -plan.origin[0], -plan.origin[1])
+    lib.add(top)
+    pins = {name: (layer, round(x - plan.origin[0], 3), round(y - plan.origin[1], 3))
+            for name, (layer, x, y) in pins.items()}
+    return top, pins
+
+
+# assemble an integrator
+
+CLOCK_TRACKS = ["p1", "p1b", "p2", "p2b", "p1e", "p1eb", "p2e", "p2eb", "rs", "rsb"]
+TRACK_PITCH = 1.6
+TRACK_WIDTH = 0.6
+TRACK_END = 0.5
+OTA_GAP = 3.0
+PORT_GAP = 6.0
+
+
+@dataclass
+class IntegratorPlan:
+    """Channel and switch row of one integrator.
+
+    The channel tracks run under the array, north first, the switch row lies under them and the
+    clock tracks under the switch row. Each switch is (a, b, on, onb), west to east. The nets of
+    joins are the top-plate nets, each fed from its array bus, and none of them may cross or run
+    beside a net of noisy. The tracks of inputs run west to the port column.
+    """
+    name: str
+    tracks: list
+    switches: list
+    switch_x: float
+    pads: dict
+    joins: dict
+    ota: dict
+    ports: tuple
+    noisy: tuple
+    inputs: tuple = ()
+
+
+def lower(cell, layer, x, y):
+    """Drop from a pin on met2, met3 or met4 down to met2 at one point."""
+    if layer == "met4":
+        via3(cell, x, y)
+    if layer in ("met3", "met4"):
+        via2(cell, x, y)
+
+
+def check_channel(plan, track_y, extent, risers, tunnel):
+    """Fail where a top-plate net crosses or runs beside a noisy one in the channel."""
+    quiet, noisy = set(plan.joins), set(plan.noisy) | set(CLOCK_TRACKS)
+
+    def clash(one, other):
+        return {one, other} & quiet and {one, other} & noisy
+
+    for net, x, low, high in risers:
+        for other, y in track_y.items():
+            x0, x1 = extent[other]
+            shielded = tunnel and other == tunnel[0] and tunnel[1] < x < tunnel[2]
+            beside = x0 - 0.2 < x < x1 + 0.2
+            if other != net and low < y < high and beside and not shielded and clash(net, other):
+                raise ValueError(f"{plan.name}: {net} crosses {other} at x = {x:.2f}")
+    for one, other in zip(plan.tracks, plan.tracks[1:]):
+        if clash(one, other) and extent[one][0] < extent[other][1] and extent[other][0] < extent[one][1]:
+            raise ValueError(f"{plan.name}: {one} runs beside {other}")
+
+
+def build_integrator(lib, plan, array, array_pins, ota, tgate):
+    top = gdstk.Cell(plan.name)
+    lib.add(top)
+    top.add(gdstk.Reference(array))
+    pins = {name: (x, y) for name, (_, x, y) in array_pins.items()}
+    array_east = array.bounding_box()[1][0]
+
+    # place the OTA east of the array, pins to the channel and its output west of its inverting input
+    ota_x = array_east + OTA_GAP
+    own = tile_pins(ota)
+    ota_pins = place_south(top, ota, ota_x, 0.0, turn=own["out"][1] > own["inn"][1])
+    ota_east = ota_x + tile_size(ota)[0]
+
+    # lay out the channel tracks and the switch row under them
+    track_y = {net: -2.2 - TRACK_PITCH * k for k, net in enumerate(plan.tracks)}
+    row_top = track_y[plan.tracks[-1]] - 1.6
+    gate = tile_pins(tgate)
+    tile_width, tile_height = tile_size(tgate)
+    row_bottom = row_top - tile_height
+    clock_y = {net: row_bottom - TRACK_PITCH * (k + 1) for k, net in enumerate(CLOCK_TRACKS)}
+    reach = {net: [] for net in list(track_y) + CLOCK_TRACKS}
+    risers = []
+
+    def rise(net, x, y_from, y_to):
+        drop(top, x, y_from, y_to)
+        reach[net].append(x)
+        risers.append((net, x, min(y_from, y_to), max(y_from, y_to)))
+
+    # place the switches and raise their pins to the tracks
+    for k, (a, b, on, onb) in enumerate(plan.switches):
+        x = plan.switch_x + k * tile_width
+        top.add(gdstk.Reference(tgate, (x, row_bottom)))
+        for pin, net in (("a", a), ("b", b)):
+            rise(net, x + gate[pin][1], row_top, track_y[net])
+        for pin, net in (("on", on), ("onb", onb)):
+            rise(net, x + gate[pin][1], row_bottom + 0.2, clock_y[net])
+    row_east = plan.switch_x + len(plan.switches) * tile_width
+
+    # bring the array's bottom plates down from their pads, or label the pad as a port
+    # A strap pad sits on its met2 strap already, the channel pad is met3 alone.
+    for pad, net in plan.pads.items():
+        layer, x, y = array_pins[pad]
+        if net not in track_y:
+            port(top, net, "met3", x, y)
+            continue
+        if layer != "met2":
+            via2(top, x, y - 0.5)
+        rise(net, x, y - 0.5, track_y[net])
+
+    # bring the top-plate buses down east of the array on met4
+    for net, bus in plan.joins.items():
+        x, end = pins[f"{bus}_top"]
+        rect(top, "met4", x - BUS_WIDTH / 2, track_y[net] - 0.3, x + BUS_WIDTH / 2, end)
+        via3_at(top, x, track_y[net])
+        reach[net] += [x - 0.6, x + 0.6]
+        risers.append((net, x, track_y[net], end))
+
+    # join agnd to the dummy ring
+    ring_x, ring_y = pins["agnd"]
+    rect(top, "met4", ring_x - 0.6, track_y["agnd"] - 0.3, ring_x + 0.6, ring_y)
+    via3_at(top, ring_x, track_y["agnd"])
+    reach["agnd"] += [ring_x - 0.6, ring_x + 0.6]
+    risers.append(("agnd", ring_x, track_y["agnd"], ring_y))
+
+    # drop the OTA pins to their tracks
+    for pin, net in plan.ota.items():
+        layer, x, y = ota_pins[pin]
+        lower(top, layer, x, y + 0.1)
+        rise(net, x, y + 0.1, track_y[net])
+
+    # Run the north track under the buses on met2 beneath an agnd met3 cover, because the
+    # top-plate buses cross it there.
+    port_x = plan.switch_x - PORT_GAP
+    for net in list(plan.inputs) + CLOCK_TRACKS:
+        reach[net].append(port_x)
+    north = plan.tracks[0]
+    west = ring_x - 1.4
+    east = max(pins[f"{bus}_top"][0] for bus in plan.joins.values()) + BUS_WIDTH / 2 + 0.6
+    tunnel = None
+    if north in plan.noisy and min(reach[north]) < west and max(reach[north]) > east:
+        assert not any(west - 1.0 < x < east + 1.0 for x in reach[north]), f"{north} has a pin under the buses"
+        tunnel = (north, west, east)
+        y = track_y[north]
+        via2(top, west, y)
+        via2(top, east, y)
+        rect(top, "met2", west, y - 0.2, east, y + 0.2)
+        rect(top, "met3", west + 0.6, y - 0.6, east - 0.6, y + 0.6)
+        via3_at(top, ring_x, y)
+
+    # draw the tracks, the ports at their west ends
+    extent = {}
+    for net, y in list(track_y.items()) + list(clock_y.items()):
+        low, high = min(reach[net]) - TRACK_END, max(reach[net]) + TRACK_END
+        extent[net] = (low, high)
+        if tunnel and net == north:
+            rect(top, "met3", low, y - TRACK_WIDTH / 2, west + 0.25, y + TRACK_WIDTH / 2)
+            rect(top, "met3", east - 0.25, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
+        else:
+            rect(top, "met3", low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
+        if net in CLOCK_TRACKS or net in plan.ports:
+            port(top, net, "met3", min(reach[net]), y)
+    check_channel(plan, track_y, extent, risers, tunnel)
+    for name in ("vbn", "vbnc"):
+        layer, x, y = ota_pins[name]
+        port(top, name, layer, x, y + 0.1)
+
+    # join vss from the switch rails to the OTA's substrate ring
+    _, vss_x, vss_y = ota_pins["vss"]
+    rect(top, "met1", row_east - 0.5, row_bottom, vss_x + 0.3, row_bottom + 0.48)
+    rect(top, "met2", vss_x - 0.25, row_bottom, vss_x + 0.25, vss_y + 0.155)
+    via1(top, vss_x, row_bottom + 0.24, horizontal=True)
+    via1(top, vss_x, vss_y, horizontal=True)
+    port(top, "vss", "met1", row_east + 1.0, row_bottom + 0.24)
+
+    # join vdd from the switch rails to the OTA's well ring over met4
+    _, vdd_ring_x, vdd_y = ota_pins["vdd"]
+    rail_y = row_bottom + gate["vdd"][2]
+    stack(top, vdd_ring_x, vdd_y, top="met4")
+    edge = ota_east + 2.0
+    rect(top, "met4", vdd_ring_x - 0.3, vdd_y - 0.4, edge, vdd_y + 0.4)
+    rect(top, "met4", edge - 0.8, rail_y - 0.4, edge, vdd_y + 0.4)
+    rect(top, "met4", row_east + 0.5, rail_y - 0.4, edge, rail_y + 0.4)
+    rect(top, "met1", row_east - 0.5, rail_y - 0.25, row_east + 2.0, rail_y + 0.25)
+    stack(top, row_east + 1.3, rail_y, top="met4")
+    port(top, "vdd", "met4", edge - 0.4, (rail_y + vdd_y) / 2)
+
+    strip_labels(lib, plan.name)
+    return top
+
+
+def write_layout(plan, array_plan, build_ota):
+    """Draw the devices, build the integrator and write it to the path given, or to build/gds."""
+    target = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds", f"{plan.name}.gds")
+    folder = os.path.join("build", "magic", plan.name)
+    make_devices(folder)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    tgate = build_tgate(lib, folder)
+    ota = build_ota(lib, folder)
+    array, pins = build_array(lib, array_plan)
+    top = build_integrator(lib, plan, array, pins, ota, tgate)
+    os.makedirs(os.path.dirname(target), exist_ok=True)
+    lib.write_gds(target)
+    width, height = tile_size(top)
+    print(f"wrote {target}: {plan.name} {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
+    return 0
