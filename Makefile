@@ -46,7 +46,7 @@ test: setup gds
 # drawn integrators and the schematics that LVS reads, without the estimated wire loads
 gds: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice)
 
-build/gds/sbq_%.gds: scripts/layout_%.py scripts/layout_tiles.py scripts/gen_caps.py $(VENV)/.done
+build/gds/sbq_%.gds: scripts/layout_%.py scripts/layout_tiles.py scripts/layout_ota.py scripts/gen_caps.py $(VENV)/.done
 	$(VENV)/bin/python scripts/layout_$*.py $@
 
 build/lvs/sbq_%.spice: cells/sbq_%.spice cells/sbq_ota.spice cells/sbq_tgate.spice cells/sbq_cap_%.spice

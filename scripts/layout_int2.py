@@ -2,7 +2,8 @@
 
 import sys
 
-from layout_tiles import ArrayPlan, IntegratorPlan, build_ota, write_layout
+from layout_ota import DEVICES as OTA_DEVICES, build_ota
+from layout_tiles import ArrayPlan, IntegratorPlan, write_layout
 
 # Read the map north row first, columns west to east: B = CB, C = CD, F = CF,
 # I and i = Ci (full and small unit), D = dummy. A ring of dummies surrounds it.
@@ -53,4 +54,4 @@ PLAN = IntegratorPlan(
 
 
 if __name__ == "__main__":
-    sys.exit(write_layout(PLAN, ARRAY, build_ota))
+    sys.exit(write_layout(PLAN, ARRAY, build_ota, OTA_DEVICES))

@@ -21,21 +21,10 @@ LAYER = {
 TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 # Magic takes w per finger, so the schematic's w is w times nf here.
-TGATE_DEVICES = {
+DEVICES = {
     "tgate_n": ("nfet_01v8_lvt", "w 2 l 0.15 nf 1 guard 0 topc 0"),
     "tgate_p": ("pfet_01v8_lvt", "w 4 l 0.35 nf 1 guard 0 botc 0"),
 }
-OTA_DEVICES = {
-    "ota_in_top": ("nfet_01v8", "w 4 l 2 nf 2 guard 0 botc 0"),
-    "ota_in_bottom": ("nfet_01v8", "w 4 l 2 nf 2 guard 0 topc 0"),
-    "ota_tail": ("nfet_01v8", "w 1 l 2 nf 3 guard 0 botc 0"),
-    "ota_sink": ("nfet_01v8", "w 1 l 2 nf 8 guard 0 botc 0"),
-    "ota_load": ("pfet_01v8", "w 2.75 l 1 nf 1 guard 0 botc 0"),
-    "ota_driver": ("pfet_01v8", "w 5.9 l 1 nf 5 guard 0 botc 0"),
-    "ota_rz": ("res_high_po_0p69", "l 24.6 guard 1"),
-    "ota_cc": ("cap_mim_m3_1", "w 29.5 l 29.5 nx 2 ny 2"),
-}
-DEVICES = {**TGATE_DEVICES, **OTA_DEVICES}
 
 
 def make_devices(folder, devices=None):
@@ -126,20 +115,9 @@ def tap(cell, x0, y0, x1, y1, kind, wrap=True, margin=0.12):
         rect(cell, "met1", across - 0.145, y0, across + 0.145, y1)
 
 
-def label(cell, name, layer, x, y):
+def label(cell, pins, name, layer, x, y):
     cell.add(gdstk.Label(name, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
-
-
-def tile_pins(cell):
-    """Pin name: (layer, x, y), read from the tile's own labels."""
-    layers = {value: key for key, value in TEXT.items()}
-    return {text.text: (layers[(text.layer, text.texttype)], round(text.origin[0], 3), round(text.origin[1], 3))
-            for text in cell.labels}
-
-
-def tile_size(cell):
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    return round(x1 - x0, 3), round(y1 - y0, 3)
+    pins[name] = (layer, round(x, 3), round(y, 3))
 
 
 class Device:
@@ -170,6 +148,10 @@ class Device:
 
 def center(shape):
     return (shape[0] + shape[2]) / 2, (shape[1] + shape[3]) / 2
+
+
+PINS = {}
+BBOX = {}
 
 
 def load(lib, folder, name):
@@ -220,13 +202,13 @@ def place_south(parent, cell, x, y, turn=True):
     The tile is turned by half a turn, or with turn=False mirrored about its x axis, which keeps
     the order of its pins along x. Return its pins there.
     """
-    width, height = tile_size(cell)
+    width, height = BBOX[cell.name][2], BBOX[cell.name][3]
     if turn:
         parent.add(gdstk.Reference(cell, (x + width, y + height), rotation=math.pi))
     else:
         parent.add(gdstk.Reference(cell, (x, y + height), x_reflection=True))
     return {name: (layer, round((x + width - px) if turn else (x + px), 3), round(y + height - py, 3))
-            for name, (layer, px, py) in tile_pins(cell).items()}
+            for name, (layer, px, py) in PINS[cell.name].items()}
 
 
 def strip_labels(lib, keep):
@@ -242,10 +224,13 @@ def shift(cell, dx, dy):
         item.origin = (item.origin[0] + dx, item.origin[1] + dy)
 
 
-def finish(lib, cell):
-    """Move the cell's lower left corner to the origin and add it to the library."""
-    (x0, y0), _ = cell.bounding_box()
+def finish(lib, cell, pins):
+    """Move the cell's lower left corner to the origin, record its pins and box and add it to the library."""
+    (x0, y0), (x1, y1) = cell.bounding_box()
     shift(cell, -x0, -y0)
+    PINS[cell.name] = {name: (layer, round(x - x0, 3), round(y - y0, 3))
+                       for name, (layer, x, y) in pins.items()}
+    BBOX[cell.name] = (0.0, 0.0, round(x1 - x0, 3), round(y1 - y0, 3))
     lib.add(cell)
     return cell
 
@@ -257,6 +242,7 @@ TGATE_PITCH = 2.6
 
 def build_tgate(lib, folder):
     cell = gdstk.Cell("sbq_tgate")
+    pins = {}
     width = TGATE_PITCH
     middle = width / 2
 
@@ -285,8 +271,8 @@ def build_tgate(lib, folder):
     rect(cell, "nsdm", 0, rail_top - 0.5, width, rail_top)
     top = rail_top - 0.125 + 0.18
     rect(cell, "nwell", 0, well_bottom, width, top)
-    label(cell, "vss", "met1", middle, 0.24)
-    label(cell, "vdd", "met1", middle, rail_top - 0.25)
+    label(cell, pins, "vss", "met1", middle, 0.24)
+    label(cell, pins, "vdd", "met1", middle, rail_top - 0.25)
 
     # join drains and sources of both devices, then bring a and b down on met2
     gap_low, gap_high = nfet.strips[0][3] - 0.3, pfet.strips[0][1] + 0.3
@@ -297,7 +283,7 @@ def build_tgate(lib, folder):
         x = middle + side * 0.5
         via1(cell, x, (gap_low + gap_high) / 2)
         rect(cell, "met2", x - 0.13, (gap_low + gap_high) / 2, x + 0.13, top)
-        label(cell, name, "met2", x, top - 0.1)
+        label(cell, pins, name, "met2", x, top - 0.1)
 
     # bring gates up from the bottom edge on met2
     for device, side, name in ((nfet, -1, "on"), (pfet, 1, "onb")):
@@ -306,13 +292,13 @@ def build_tgate(lib, folder):
         via1(cell, x, y, horizontal=True)
         rect(cell, "met1", x, pad[1], middle, pad[3])
         rect(cell, "met2", x - 0.13, 0, x + 0.13, y)
-        label(cell, name, "met2", x, 0.1)
+        label(cell, pins, name, "met2", x, 0.1)
 
-    return finish(lib, cell)
+    return finish(lib, cell, pins)
 
 
 
-# draw the two-stage OTA
+# place rows of devices in tap rings
 
 def extent(master):
     """Return the box of diff, poly and met1 of a generator cell."""
@@ -390,109 +376,6 @@ def gate_line(cell, pads, x_from=None, x_to=None):
 def to_rail(cell, strips, y):
     for strip in strips:
         rect(cell, "met1", strip[0], y, strip[2], strip[1] + 0.1)
-
-
-def build_ota(lib, folder):
-    cell = gdstk.Cell("sbq_ota")
-    master = {name: load(lib, folder, name) for name in OTA_DEVICES}
-
-    # place the Miller capacitor, four units joined by met4 bars
-    # Magic's generator stops at 30 um a side, so CC is four parallel 29.5 um units.
-    cell.add(gdstk.Reference(master["ota_cc"], (0, 0)))
-    for x0, x1 in ((-17.27, -16.75), (15.29, 15.81)):
-        rect(cell, "met4", x0, 31.0, x1, 31.5)
-    rect(cell, "met4", -22.0, 31.5, 15.81, 32.3)
-    for x0, x1 in ((-1.12, -0.6), (31.44, 31.96)):
-        rect(cell, "met4", x0, -31.5, x1, -31.0)
-    rect(cell, "met4", -1.12, -32.3, 31.96, -31.5)
-
-    # place the nulling resistor across the capacitor top, zero end left
-    rz_x, rz_y = -8.3, 33.92
-    cell.add(gdstk.Reference(master["ota_rz"], (rz_x, rz_y), rotation=1.5707963267948966))
-    zero_x, first_x = rz_x - 13.3, rz_x + 13.3
-    stack(cell, zero_x, rz_y, top="met4")
-    rect(cell, "met4", zero_x - 0.19, 31.5, zero_x + 0.19, rz_y)
-    via1(cell, first_x, rz_y)
-
-    # place the pmos row: mirror loads in ABBA, then the second stage
-    loads = [(master["ota_load"], x) for x in (-3.6, -1.2, 1.2, 3.6)]
-    p_row, p_box = row(cell, loads + [(master["ota_driver"], 9.0)], rz_y + 1.12 + 0.6, "n")
-    m3a, m4a, m4b, m3b, m6 = p_row
-    y_p = m3a.diff[0]
-    to_rail(cell, [m3a.strips[1], m4a.strips[1], m4b.strips[0], m3b.strips[0]] + m6.source(),
-            p_box[1])
-    label(cell, "vdd", "met1", p_box[0] + 0.145, (p_box[1] + p_box[3]) / 2)
-
-    # wire mirror, first and out in the pmos row
-    mirror_y = gate_line(cell, m3a.pads + m4a.pads + m4b.pads + m3b.pads)
-    trunk(cell, [m4a.strips[0], m4b.strips[1]], y_p + 1.9, x_from=0.0)
-    rect(cell, "met2", -0.13, y_p + 1.9, 0.13, mirror_y)
-    via1(cell, 0.0, mirror_y, horizontal=True)
-    driver_y = gate_line(cell, m6.pads, x_from=first_x)
-    trunk(cell, [m3a.strips[0], m3b.strips[1]], y_p + 0.9, x_to=first_x)
-    rect(cell, "met2", first_x - 0.13, rz_y, first_x + 0.13, driver_y)
-    via1(cell, first_x, driver_y, horizontal=True)
-    out_x = 13.9
-    trunk(cell, m6.drain(), y_p + 2.0, x_to=out_x)
-
-    # place the nmos row: input pair in ABBA, then the tail
-    inputs = [(master["ota_in_top"], -8.4), (master["ota_in_bottom"], -2.8),
-              (master["ota_in_bottom"], 2.8), (master["ota_in_top"], 8.4),
-              (master["ota_tail"], 15.5)]
-    n_left, n_right = -21.0, 21.0
-    n_row, n_box = row(cell, inputs, p_box[3] + 0.6, "p", n_left, n_right)
-    m1a, m2a, m2b, m1b, m5 = n_row
-    y_n = m1a.diff[0]
-    to_rail(cell, m5.drain(), n_box[1])
-    inp_y = gate_line(cell, m1a.pads + m1b.pads)
-    inn_y = gate_line(cell, m2a.pads + m2b.pads)
-    vbn_y = gate_line(cell, m5.pads)
-    trunk(cell, m1a.source() + m2a.source() + m2b.source() + m1b.source() + m5.source(),
-          y_n + 0.7)
-    trunk(cell, [m1a.strips[1], m1b.strips[1]], y_n + 1.7, x_to=first_x)
-    trunk(cell, [m2a.strips[1], m2b.strips[1]], y_n + 2.7)
-
-    # join first and mirror between the rows on met3
-    for x, low, high in ((first_x, y_p + 0.9, y_n + 1.7), (0.0, y_p + 1.9, y_n + 2.7)):
-        via2(cell, x, low)
-        via2(cell, x, high)
-        rect(cell, "met3", x - 0.185, low, x + 0.185, high)
-
-    # place the sink and its cascode, sharing the nmos ring
-    sinks = [(master["ota_sink"], -10.5), (master["ota_sink"], 10.5)]
-    s_row, s_box = row(cell, sinks, n_box[3] - 0.29, "p", n_left, n_right, bottom=False)
-    m7, m8 = s_row
-    y_s = m7.diff[0]
-    to_rail(cell, m7.source(), s_box[1])
-    vbn_top_y = gate_line(cell, m7.pads)
-    vbnc_y = gate_line(cell, m8.pads)
-    trunk(cell, m7.drain() + m8.source(), y_s + 0.22)
-    trunk(cell, m8.drain(), y_s + 0.78, x_to=out_x)
-
-    # bring the signals out at the top edge on met3
-    top = s_box[3] + 1.0
-    inp_x, inn_x, vbn_x, vbnc_x = -9.55, -4.0, 17.0, 18.8
-    via1(cell, -10.0, vbn_top_y, horizontal=True)
-    rect(cell, "met2", -10.0, vbn_top_y - 0.13, vbn_x, vbn_top_y + 0.13)
-    via2(cell, vbn_x, vbn_top_y)
-    for name, x, y in (("inp", inp_x, inp_y), ("inn", inn_x, inn_y), ("vbn", vbn_x, vbn_y),
-                       ("vbnc", vbnc_x, vbnc_y), ("out", out_x, y_s + 0.78)):
-        if name == "out":
-            via2(cell, x, y)
-        else:
-            stack(cell, x, y)
-        rect(cell, "met3", x - 0.185, y, x + 0.185, top)
-        label(cell, name, "met3", x, top - 0.2)
-
-    # drop out to the capacitor bottom plate
-    via2(cell, out_x, y_p + 2.0)
-    rect(cell, "met3", out_x - 0.185, 30.0, out_x + 0.185, y_s + 0.78)
-
-    # The integrators take vss from the ring beside the signal pins, and vdd out on met4 to the
-    # west edge, so keep met4 clear of the row between the vdd pin and that edge.
-    label(cell, "vss", "met1", (inn_x + out_x) / 2, s_box[3] - 0.145)
-
-    return finish(lib, cell)
 
 
 # draw the unit capacitor tile
@@ -804,15 +687,15 @@ def build_integrator(lib, plan, array, array_pins, ota, tgate):
 
     # place the OTA east of the array, pins to the channel and its output west of its inverting input
     ota_x = array_east + OTA_GAP
-    own = tile_pins(ota)
+    own = PINS[ota.name]
     ota_pins = place_south(top, ota, ota_x, 0.0, turn=own["out"][1] > own["inn"][1])
-    ota_east = ota_x + tile_size(ota)[0]
+    ota_east = ota_x + BBOX[ota.name][2]
 
     # lay out the channel tracks and the switch row under them
     track_y = {net: -2.2 - TRACK_PITCH * k for k, net in enumerate(plan.tracks)}
     row_top = track_y[plan.tracks[-1]] - 1.6
-    gate = tile_pins(tgate)
-    tile_width, tile_height = tile_size(tgate)
+    gate = PINS[tgate.name]
+    tile_width, tile_height = BBOX[tgate.name][2], BBOX[tgate.name][3]
     row_bottom = row_top - tile_height
     clock_y = {net: row_bottom - TRACK_PITCH * (k + 1) for k, net in enumerate(CLOCK_TRACKS)}
     reach = {net: [] for net in list(track_y) + CLOCK_TRACKS}
@@ -901,35 +784,28 @@ def build_integrator(lib, plan, array, array_pins, ota, tgate):
         layer, x, y = ota_pins[name]
         port(top, name, layer, x, y + 0.1)
 
-    # join vss from the switch rails to the OTA's substrate ring
-    _, vss_x, vss_y = ota_pins["vss"]
-    rect(top, "met1", row_east - 0.5, row_bottom, vss_x + 0.3, row_bottom + 0.48)
-    rect(top, "met2", vss_x - 0.25, row_bottom, vss_x + 0.25, vss_y + 0.155)
-    via1(top, vss_x, row_bottom + 0.24, horizontal=True)
-    via1(top, vss_x, vss_y, horizontal=True)
-    port(top, "vss", "met1", row_east + 1.0, row_bottom + 0.24)
-
-    # join vdd from the switch rails to the OTA's well ring over met4
-    _, vdd_ring_x, vdd_y = ota_pins["vdd"]
-    rail_y = row_bottom + gate["vdd"][2]
-    stack(top, vdd_ring_x, vdd_y, top="met4")
-    edge = ota_east + 2.0
-    rect(top, "met4", vdd_ring_x - 0.3, vdd_y - 0.4, edge, vdd_y + 0.4)
-    rect(top, "met4", edge - 0.8, rail_y - 0.4, edge, vdd_y + 0.4)
-    rect(top, "met4", row_east + 0.5, rail_y - 0.4, edge, rail_y + 0.4)
-    rect(top, "met1", row_east - 0.5, rail_y - 0.25, row_east + 2.0, rail_y + 0.25)
-    stack(top, row_east + 1.3, rail_y, top="met4")
-    port(top, "vdd", "met4", edge - 0.4, (rail_y + vdd_y) / 2)
+    # Join the OTA's supply rails to the switch rails east of the tile, where no track reaches.
+    # Each OTA rail runs the width of the tile on met1 through its pin.
+    rails = {"vss": row_bottom + gate["vss"][2], "vdd": row_bottom + gate["vdd"][2]}
+    for k, name in enumerate(("vdd", "vss")):
+        _, x, y = ota_pins[name]
+        riser = ota_east + 1.0 + 1.2 * k
+        rect(top, "met1", x, y - 0.25, riser + 0.3, y + 0.25)
+        rect(top, "met1", row_east - 0.5, rails[name] - 0.24, riser + 0.3, rails[name] + 0.24)
+        rect(top, "met2", riser - 0.25, min(y, rails[name]), riser + 0.25, max(y, rails[name]))
+        via1(top, riser, y, horizontal=True)
+        via1(top, riser, rails[name], horizontal=True)
+        port(top, name, "met1", row_east + 1.0, rails[name])
 
     strip_labels(lib, plan.name)
     return top
 
 
-def write_layout(plan, array_plan, build_ota):
+def write_layout(plan, array_plan, build_ota, ota_devices):
     """Draw the devices, build the integrator and write it to the path given, or to build/gds."""
     target = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds", f"{plan.name}.gds")
     folder = os.path.join("build", "magic", plan.name)
-    make_devices(folder)
+    make_devices(folder, {**DEVICES, **ota_devices})
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     tgate = build_tgate(lib, folder)
     ota = build_ota(lib, folder)
@@ -937,6 +813,7 @@ def write_layout(plan, array_plan, build_ota):
     top = build_integrator(lib, plan, array, pins, ota, tgate)
     os.makedirs(os.path.dirname(target), exist_ok=True)
     lib.write_gds(target)
-    width, height = tile_size(top)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    width, height = x1 - x0, y1 - y0
     print(f"wrote {target}: {plan.name} {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
     return 0

@@ -68,15 +68,18 @@ the netlist that signoff simulates and its OTA gain and unity-gain frequency fro
 sbq_ota at the same corner. `make response` sweeps it at one corner and draws
 [doc/img/response.png](doc/img/response.png).
 
-The drawn sbq_int2 measures 244.75 um x 170.80 um (41803 um2), most of it the capacitor array of
-30 units inside its ring of dummies. Its layout is in [doc/img/sbq_int2_layout.png](doc/img/sbq_int2_layout.png),
-drawn by `make png`.
+Both integrators are drawn from one set of tiles (scripts/layout_tiles.py and the OTA tile in
+scripts/layout_ota.py). sbq_int1 measures 339.85 um x 174.59 um (59334 um2) and sbq_int2 339.85 um x
+176.19 um (59878 um2). In each, the capacitor array of 30 units inside its ring of dummies and the
+OTA with its stacked Miller capacitor take most of the area. Their layouts are in
+[doc/img/sbq_int1_layout.png](doc/img/sbq_int1_layout.png) and
+[doc/img/sbq_int2_layout.png](doc/img/sbq_int2_layout.png), drawn by `make png`.
 
-One ring-down of the filter with the extracted sbq_int2 at tt (55 clock periods with the time step
-capped at 0.5 us) takes 61 s of CPU time on one thread (`signoff sim signoff/sbq_int2.toml ringdown
---corner tt --samples 0`). On 8 cores the whole of .ci/run, from a clean
-clone with an empty HOME, took 571 s of wall time: the layout build, pytest, both sign-off runs
-(about 4 minutes each for their benches) and the planted faults.
+One ring-down of the filter with an extracted integrator at tt (55 clock periods with the time step
+capped at 0.5 us) takes about 2 minutes of CPU time on one thread: 119 s with sbq_int1 and 122 s with
+sbq_int2 (`signoff sim signoff/sbq_int1.toml ringdown --corner tt --samples 0`). With one core each
+(`signoff run -j 1`), the sign-off runs of the two drawn integrators took 29 minutes of wall time side
+by side, nearly all of it their 13 ring-downs.
 
 The curves and block figures are in the [datasheet](doc/datasheet.md), and the block figures at
 the crossings of the ranges and the filter figures over mismatch at every corner are in
@@ -102,14 +105,14 @@ The project needs the machine's own sign-off command `signoff`, which judges eve
 specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every
 failure is on the pending list, signoff/pending. You also need ngspice 45 with the SKY130 kit under
 $PDK_ROOT, Magic (its sky130 device generators draw the transistors, resistor and Miller capacitor
-of sbq_int2), Icarus Verilog (iverilog and vvp, for the model), Python 3.11 with venv, and make.
+of both integrators), Icarus Verilog (iverilog and vvp, for the model), Python 3.11 with venv, and make.
 signoff runs KLayout and netgen itself. The Python packages (numpy, scipy, pytest, matplotlib and
 gdstk) are installed into build/venv by the make targets.
 
 On a fresh machine these two commands do all of the set-up:
 
     make typical    # the ring-down, tone and stability benches at tt
-    make test       # pytest, the layout of sbq_int2, both sign-off runs, then the pending list
+    make test       # pytest, both integrator layouts, the three sign-off runs, then the pending list
 
 `make test` is the test command that CI runs.
 
@@ -120,9 +123,9 @@ On a fresh machine these two commands do all of the set-up:
 | `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges, into doc/corners.md |
 | `make mismatch` | the ring-down, tone and start-up over 10 fixed-seed mismatch samples at each corner, into doc/corners.md |
 | `make stability CORNER=ff` | the four OTA phase margins at one corner |
-| `make gds` | draws sbq_int2 into build/gds and writes the schematic that LVS reads into build/lvs |
-| `make layout` | `make gds`, then `signoff run signoff/sbq_int2.toml` (DRC, LVS, extraction, ring-down) |
-| `make png` | the layout picture doc/img/sbq_int2_layout.png |
+| `make gds` | draws sbq_int1 and sbq_int2 into build/gds and writes the schematics that LVS reads into build/lvs |
+| `make layout` | `make gds`, then signoff/sbq_int1.toml and signoff/sbq_int2.toml side by side (DRC, LVS, extraction, ring-down) |
+| `make png` | the layout pictures doc/img/sbq_int1_layout.png and doc/img/sbq_int2_layout.png |
 | `make response CORNER=ff` | the model bench at one corner, and the model's magnitude against H(z) in doc/img/response.png |
 | `make datasheet` | doc/datasheet.md from doc/datasheet.md.in and the records of the last runs (`make typical`, both sign-off runs, `make response`); `ALLOW_MISSING=1` writes "not run" for a missing record |
 | `make caps` | types out the capacitor arrays again from scripts/gen_caps.py |
@@ -139,6 +142,6 @@ run with `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`.
 | benches | the sign-off benches (ngspice decks, post scripts and command benches) and benches/blocks |
 | model | the real-number model of the filter and its Icarus testbench |
 | sbq | the measurement code: record reading, the ring-down and tone fits, figures, the model's parameters and the noise estimate |
-| scripts | gm/ID tables, OTA sizing, the capacitor array generator, the layout of sbq_int2, the datasheet generator, the response plot, the corner report |
-| signoff | the two sign-off configurations, the locked limits and the pending list |
+| scripts | gm/ID tables, OTA sizing, the capacitor array generator, the layouts of both integrators and their tiles, the datasheet generator, the response plot, the corner report |
+| signoff | the sign-off configurations of the filter and of each drawn integrator, the locked limits and the pending list |
 | tests | pytest tests; tests/cases holds the records the project wrote for them, tests/faults the planted faults |
