@@ -59,13 +59,20 @@ datasheet: setup
 	python3 scripts/datasheet.py $(if $(ALLOW_MISSING),--allow-missing)
 
 # model sweep against H(z) at one corner
-response: setup
-	rm -rf build/signoff/response
-	signoff sim $(CONFIG) model --corner $(call corner_of,$(CORNER)) --samples 0 --out build/signoff/response
-	python3 scripts/response_plot.py build/signoff/response doc/img/response.png
+# The datasheet shows the tt curve, so only tt writes the committed plot.
+RESPONSE_CORNER = $(call corner_of,$(CORNER))
+RESPONSE_RUN = build/signoff/response_$(RESPONSE_CORNER)
+RESPONSE_PNG = $(if $(filter tt,$(RESPONSE_CORNER)),doc/img/response.png,build/response_$(RESPONSE_CORNER).png)
 
+response: setup
+	rm -rf $(RESPONSE_RUN)
+	signoff sim $(CONFIG) model --corner $(RESPONSE_CORNER) --samples 0 --out $(RESPONSE_RUN)
+	python3 scripts/response_plot.py $(RESPONSE_RUN) $(RESPONSE_PNG)
+	@echo "response: $(RESPONSE_CORNER) plot in $(RESPONSE_PNG)$(if $(filter tt,$(RESPONSE_CORNER)),,; doc/img/response.png is written at tt only)"
+
+# f0 and Q of every view whose configuration exists, each drawn view built first
 ringdown: setup
-	python3 scripts/ringdown_report.py $(CONFIG) $(call corner_of,$(CORNER)) $(at)
+	python3 scripts/ringdown_report.py $(call corner_of,$(CORNER)) $(at)
 
 corners: setup
 	signoff sim $(CONFIG) ringdown tone stability power startup --corner tt,ss_cold,ff_hot --samples 0

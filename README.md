@@ -65,7 +65,7 @@ figures, and the design notes give what was tried.
 The real-number model (model/sbq_biquad.sv, run in Icarus) applies the two charge equations once
 a period with each OTA's finite gain and single-pole settling. It reads its capacitor ratios from
 the netlist that signoff simulates and its OTA gain and unity-gain frequency from an AC run of
-sbq_ota at the same corner. `make response` sweeps it at one corner and draws
+sbq_ota at the same corner. `make response` sweeps it at one corner and draws the curve at tt in
 [doc/img/response.png](doc/img/response.png).
 
 The drawn sbq_int2 measures 244.75 um x 170.80 um (41803 um2), most of it the capacitor array of
@@ -115,7 +115,7 @@ On a fresh machine these two commands do all of the set-up:
 
 | Call | What it does |
 |---|---|
-| `make ringdown CORNER=ss VDD=1.62 TEMP=-40` | f0, Q and peak gain at one corner, each marked with its netlist |
+| `make ringdown CORNER=ss VDD=1.62 TEMP=-40` | f0 and Q at one corner for every view whose configuration exists (schematic, extracted sbq_int1, sbq_int2 and channel) in one table, with the peak gain on the schematic. Drawn views are built first. |
 | `make corners` | every transient bench at tt, ss_cold and ff_hot |
 | `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges, into doc/corners.md |
 | `make mismatch` | the ring-down, tone and start-up over 10 fixed-seed mismatch samples at each corner, into doc/corners.md |
@@ -123,7 +123,7 @@ On a fresh machine these two commands do all of the set-up:
 | `make gds` | draws sbq_int2 into build/gds and writes the schematic that LVS reads into build/lvs |
 | `make layout` | `make gds`, then `signoff run signoff/sbq_int2.toml` (DRC, LVS, extraction, ring-down) |
 | `make png` | the layout picture doc/img/sbq_int2_layout.png |
-| `make response CORNER=ff` | the model bench at one corner, and the model's magnitude against H(z) in doc/img/response.png |
+| `make response CORNER=ff` | the model bench at one corner and the model's magnitude against H(z), in doc/img/response.png at tt and in build/response_CORNER.png elsewhere |
 | `make datasheet` | doc/datasheet.md from doc/datasheet.md.in and the records of the last runs (`make typical`, both sign-off runs, `make response`); `ALLOW_MISSING=1` writes "not run" for a missing record |
 | `make caps` | types out the capacitor arrays again from scripts/gen_caps.py |
 | `make sizes` | builds the gm/ID tables and prints the OTA sizes |
