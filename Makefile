@@ -14,7 +14,7 @@ TEMP ?=
 corner_of = $(or $(filter tt ss_cold ff_hot,$(1)),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(1))
 at = $(if $(VDD),--at vdd=$(VDD) --at vagnd=$(shell python3 -c 'print($(VDD) / 2)'),) $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: setup gds layout png test typical datasheet response ringdown corners crossings mismatch stability power startup caps gmid sizes pytest signoff clean
+.PHONY: setup gds layout png test typical datasheet response ringdown corners crossings mismatch noise_check stability power startup caps gmid sizes pytest signoff clean
 
 setup: $(VENV)/.done
 
@@ -77,8 +77,8 @@ ringdown: setup
 corners: setup
 	signoff sim $(CONFIG) ringdown tone stability power startup --corner tt,ss_cold,ff_hot --samples 0
 
-# sweeps for doc/corners.md
-crossings mismatch: setup
+# sweeps and the time-domain noise check for doc/corners.md
+crossings mismatch noise_check: setup
 	python3 scripts/corners_report.py $@
 
 stability power startup: setup

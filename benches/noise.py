@@ -1,7 +1,6 @@
 """Output noise from 0 to fs/2, estimated from .noise and kT/C."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sbq.bench import FS  # noqa: E402
 from sbq.fit import RecordError  # noqa: E402
 from sbq.model import capacitor_areas, capacitor_ratios, mim_constants  # noqa: E402
-from sbq.ngspice import ROOT, bench_deck, log_figures, run  # noqa: E402
+from sbq.ngspice import ROOT, bench_deck, log_figures, run_sparse  # noqa: E402
 from sbq.noise import (Charges, feedback_factors, output_noise, read_input_noise, resistor_ratio,  # noqa: E402
                        sample_variance, wire_load)
 
@@ -32,14 +31,6 @@ RESISTOR_RATIO_HIGH = 1.25
 SERVO_LIMIT = 0.05
 
 
-def checked_run(deck: str, folder: Path, name: str) -> str:
-    """A run that must have used Sparse, because .noise gives nothing under KLU."""
-    log = run(deck, folder, name)
-    if re.search(r"Using KLU", log) or not re.search(r"Using SPARSE", log):
-        raise RecordError(f"{name}: the run did not use the Sparse solver")
-    return log
-
-
 def main() -> int:
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -49,7 +40,7 @@ def main() -> int:
     try:
         # check that the kit's poly resistors make thermal noise
         print("noise: poly resistors against 4kTR", flush=True)
-        log = checked_run(bench_deck(RESISTOR_DECK, header, netlist, {}), folder, "noise_resistors")
+        log = run_sparse(bench_deck(RESISTOR_DECK, header, netlist, {}), folder, "noise_resistors")
         values = log_figures(log, ["r_high", "r_narrow", "density_high", "density_narrow"])
         ratios = {kind: resistor_ratio(values[f"density_{kind}"], values[f"r_{kind}"], temperature)
                   for kind in ("high", "narrow")}
@@ -60,7 +51,7 @@ def main() -> int:
 
         # measure the OTA's input noise, its unity-gain frequency and the MIM units
         print("noise: OTA open-loop AC and .noise", flush=True)
-        log = checked_run(bench_deck(OTA_DECK, header, netlist, {}), folder, "noise_ota")
+        log = run_sparse(bench_deck(OTA_DECK, header, netlist, {}), folder, "noise_ota")
         values = log_figures(log, ["gbw_hz", "gain_db", "c_small", "c_large", "vout_op"])
         if abs(values["vout_op"] - agnd) > SERVO_LIMIT:
             raise RecordError(f"OTA output at {values['vout_op']:.4f} V, the servo did not hold it at {agnd} V")

@@ -67,6 +67,14 @@ def run(deck: str, folder: Path, name: str) -> str:
     return text
 
 
+def run_sparse(deck: str, folder: Path, name: str) -> str:
+    """A run that must have used Sparse, because .noise gives nothing under KLU."""
+    log = run(deck, folder, name)
+    if re.search(r"Using KLU", log) or not re.search(r"Using SPARSE", log):
+        raise RecordError(f"{name}: the run did not use the Sparse solver")
+    return log
+
+
 def log_figures(log: str, names) -> dict:
     """Values of the lines name = number in an ngspice log; a missing or unparsed one raises."""
     found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.MULTILINE))

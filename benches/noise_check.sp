@@ -1,0 +1,54 @@
+sbq noise check: the second integrator with a random source at its OTA input
+
+* timing: 125 us period, p1 in the first half
+.param period=125u
+.param release={2.625*period}
+.param stop={1064*period}
+* Each value of the random source is a breakpoint, so the cap on the step costs little. In a
+* 16-period trial, caps of 0.1 us and 25 ns moved the sampled variance by 3.6 % and 0.2 %.
+.param step=0.5u
+
+* supplies and bench current
+vsupply vdd 0 {vdd}
+vground agnd_source 0 {vagnd}
+rground agnd_source agnd 1k
+* bench current with 0.2 V of compliance, so it never drives ibias above the supply
+bbench vdd ibias i=1u*min(1, max(0, v(vdd, ibias))/0.2)
+xbias ibias vbn vbnc vdd 0 sbq_bias
+
+* phases with the delays and edges of sbq_clkgen at this corner
+* Ideal sources stand in for the generator because it took five times as long in a trial, and
+* the samples at the end of p1 moved by 0.02 % of their spread.
+.param p1_on=23.5n p1_off=8.5n p1e_on=19.2n p1e_off=3.3n p2_on=23.6n p2_off=8.4n p2e_on=19.3n p2e_off=3.1n rs_off=3n
+.param edge=0.4n
+vp1 p1 0 pulse(0 {vdd} {p1_on} {edge} {edge} {period/2+p1_off-p1_on-edge} {period})
+vp1b p1b 0 pulse({vdd} 0 {p1_on} {edge} {edge} {period/2+p1_off-p1_on-edge} {period})
+vp1e p1e 0 pulse(0 {vdd} {p1e_on} {edge} {edge} {period/2+p1e_off-p1e_on-edge} {period})
+vp1eb p1eb 0 pulse({vdd} 0 {p1e_on} {edge} {edge} {period/2+p1e_off-p1e_on-edge} {period})
+vp2 p2 0 pulse(0 {vdd} {period/2+p2_on} {edge} {edge} {period/2+p2_off-p2_on-edge} {period})
+vp2b p2b 0 pulse({vdd} 0 {period/2+p2_on} {edge} {edge} {period/2+p2_off-p2_on-edge} {period})
+vp2e p2e 0 pulse(0 {vdd} {period/2+p2e_on} {edge} {edge} {period/2+p2e_off-p2e_on-edge} {period})
+vp2eb p2eb 0 pulse({vdd} 0 {period/2+p2e_on} {edge} {edge} {period/2+p2e_off-p2e_on-edge} {period})
+vrs rs 0 pwl(0 {vdd} {release+rs_off} {vdd} {release+rs_off+edge} 0)
+vrsb rsb 0 pwl(0 0 {release+rs_off} 0 {release+rs_off+edge} {vdd})
+
+* integrator with v1 and the held input on agnd, loaded as in the filter
+.include sbq_int2_noise.spice
+xdut agnd agnd vout agnd p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vbn vbnc vdd 0 sbq_int2_noise
+cload vout 0 2p
+
+* The random source draws from the seed that the corner header sets. A later .options seed
+* would be ignored, because ngspice keeps the first.
+
+* Only the values at multiples of the print step are kept, so the record holds four points a period.
+.options interp
+.save v(xdut.vg) v(xdut.ota_plus) v(vout) v(agnd) v(p1e) v(p2e)
+.tran {period/4} {stop} 0 {step}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata noise_check.dat v(xdut.vg) v(xdut.ota_plus) v(vout) v(agnd) v(p1e) v(p2e)
+.endc
+.end

@@ -119,6 +119,7 @@ On a fresh machine these two commands do all of the set-up:
 | `make corners` | every transient bench at tt, ss_cold and ff_hot |
 | `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges, into doc/corners.md |
 | `make mismatch` | the ring-down, tone and start-up over 10 fixed-seed mismatch samples at each corner, into doc/corners.md |
+| `make noise_check` | the sampled noise of OTA2 in sbq_int2 in the time domain against the noise estimate at tt, into doc/corners.md (about 4 minutes) |
 | `make stability CORNER=ff` | the four OTA phase margins at one corner |
 | `make gds` | draws sbq_int2 into build/gds and writes the schematic that LVS reads into build/lvs |
 | `make layout` | `make gds`, then `signoff run signoff/sbq_int2.toml` (DRC, LVS, extraction, ring-down) |
