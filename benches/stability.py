@@ -136,6 +136,7 @@ def main() -> int:
         name = f"{ota}{phase}"
         print(f"pm_{ota}_{phase}_deg = {float(figures[f'pm_{name}']):.3f}")
         print(f"vout_{ota}_{phase}_op = {float(figures[f'op_{name}_v']):.4f}")
+        print(f"fu_{ota}_{phase}_khz = {float(figures[f'fu_{name}']) / 1e3:.3f}")
     for ota, phase in CONFIGURATIONS:
         print(f"pm_deg = {float(figures[f'pm_ota{ota[-1]}{phase}']):.3f}")
     return 0

@@ -61,7 +61,7 @@ FIGURES = [
     ("sbq_ota", "ota_ac", "Open-loop phase margin, 10 pF load (deg)", scaled("pm_open", 1), 60, None,
      "at least 60 (target 65)"),
     ("sbq_ota", "ota_ac", "Supply current (uA)", scaled("i_ua", 1), None, None,
-     "at most 10 at tt, not held at the crossings"),
+     "none (10 is held at tt only)"),
     ("sbq_ota", "ota_ac", "Tail drain-source voltage above saturation (mV)", scaled("tail_headroom", 1e3), 0, None,
      "positive"),
     ("sbq_ota", "ota_loop", "Phase margin with integrator load, worst of four (deg)",
@@ -239,9 +239,9 @@ def run_crossings(reuse):
             except KeyError:
                 value = None
             cells.append(fmt(value))
-            if budget != "none" and not within(value, low, high):
+            if not budget.startswith("none") and not within(value, low, high):
                 missed.append(name)
-        if budget == "none":
+        if budget.startswith("none"):
             verdict = "no budget"
         elif missed:
             verdict = "miss at " + ", ".join(missed)

@@ -38,6 +38,7 @@ NOTE = "tt, 1.8 V, 27 C, schematic"
 # label, records, configuration, target that writes the records
 CONFIGS = [
     ("schematic", SCHEMATIC, "signoff/shiftlessbiquad.toml", "make signoff"),
+    ("extracted sbq_int1", "build/signoff/sbq_int1/spec", "signoff/sbq_int1.toml", "make layout"),
     ("extracted sbq_int2", "build/signoff/sbq_int2/spec", "signoff/sbq_int2.toml", "make layout"),
 ]
 
@@ -61,6 +62,11 @@ MARGINS = [
     ("pm_ota1_p2_deg", "OTA1, clocks held in p2"),
     ("pm_ota2_p1_deg", "OTA2, clocks held in p1"),
     ("pm_ota2_p2_deg", "OTA2, clocks held in p2"),
+]
+
+CROSSOVERS = [
+    ("fu_ota1_p1_khz", "OTA1, clocks held in p1"),
+    ("fu_ota2_p1_khz", "OTA2, clocks held in p1"),
 ]
 
 # figure of the bench, label, row of the specification that limits it, decimals (None for two significant digits)
@@ -378,7 +384,7 @@ def crossings(records: Records) -> str:
     for row in rows:
         block, _, figure, *cells = row
         budget, result = cells[-2:]
-        if budget == "none":
+        if budget.startswith("none"):
             continue
         low, high = budget_bounds(budget)
         closest = None
@@ -400,6 +406,9 @@ def margins(records: Records):
     rows = []
     for name, label in MARGINS:
         rows.append([label, *[fixed(logs[corner][name], 1) if logs[corner] else NOT_RUN for corner in corners]])
+    crossings = []
+    for name, label in CROSSOVERS:
+        crossings.append([label, *[fixed(logs[corner][name], 1) if logs[corner] else NOT_RUN for corner in corners]])
 
     # name the lowest margin, and explain it where it is the usual one
     lowest = {corner: min(MARGINS, key=lambda margin: logs[corner][margin[0]])[1]
@@ -411,7 +420,8 @@ def margins(records: Records):
                     "and its load (CC, the 2 pF output load and CB in series with Ci) are the largest.")
     else:
         sentence = "The lowest margin is " + ", ".join(f"{label} at {corner}" for corner, label in lowest.items()) + "."
-    return table(["Phase margin (deg)", *corners], rows), sentence
+    return (table(["Phase margin (deg)", *corners], rows) + "\n\n"
+            + table(["Loop crossover, beta GBW (kHz)", *corners], crossings)), sentence
 
 
 def bench_table(records: Records, bench: str, figures) -> str:
@@ -477,9 +487,12 @@ def build_page(root: Path, allow_missing: bool = False) -> str:
                                   "The curve is the model's sweep at tt by `make response` (the model bench at tt), "
                                   "against H(z) with the poles fitted to the transistors on the schematic."),
         "noise": bench_table(records, "noise", NOISE_FIGURES),
-        "layout_figure": curve(records, "doc/img/sbq_int2_layout.png", "make png", "img/sbq_int2_layout.png",
-                                "Layout of sbq_int2",
-                                "The picture is drawn by `make png` from build/gds/sbq_int2.gds."),
+        "layout_int1_figure": curve(records, "doc/img/sbq_int1_layout.png", "make png", "img/sbq_int1_layout.png",
+                                     "Layout of sbq_int1",
+                                     "The picture is drawn by `make png` from build/gds/sbq_int1.gds."),
+        "layout_int2_figure": curve(records, "doc/img/sbq_int2_layout.png", "make png", "img/sbq_int2_layout.png",
+                                     "Layout of sbq_int2",
+                                     "The picture is drawn by `make png` from build/gds/sbq_int2.gds."),
     }
     records.check()
     try:

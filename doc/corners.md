@@ -37,7 +37,7 @@ positive here, so that a device leaving saturation shows up before the gain fall
 | sbq_ota | ota_ac | DC gain (dB) | 96.026 | 96.253 | 95.786 | 96.027 | 95.784 | at least 70 | pass |
 | sbq_ota | ota_loop | Loop crossover in p1, beta GBW, lower of two (kHz) | 76.623 | 98.006 | 71.479 | 86.195 | 64.22 | at least 80 | miss at ss_hot, ff_hot_low_supply, ff_high_rc |
 | sbq_ota | ota_ac | Open-loop phase margin, 10 pF load (deg) | 76.517 | 100.39 | 73.716 | 64.096 | 84.68 | at least 60 (target 65) | pass |
-| sbq_ota | ota_ac | Supply current (uA) | 9.6551 | 9.6878 | 8.9113 | 9.6551 | 8.9113 | at most 10 at tt, not held at the crossings | pass |
+| sbq_ota | ota_ac | Supply current (uA) | 9.6551 | 9.6878 | 8.9113 | 9.6551 | 8.9113 | none (10 is held at tt only) | no budget |
 | sbq_ota | ota_ac | Tail drain-source voltage above saturation (mV) | 206.58 | 366 | 255.9 | 206.58 | 255.9 | positive | pass |
 | sbq_ota | ota_loop | Phase margin with integrator load, worst of four (deg) | 78.353 | 93.624 | 76.156 | 68.375 | 85.004 | at least 60 (target 65) | pass |
 | sbq_ota | ota_swing | Gain with the output at agnd+0.4 V (dB) | 91.987 | 93.712 | 91.726 | 91.988 | 91.726 | at least 70 | pass |
