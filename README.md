@@ -23,69 +23,94 @@ agnd ---->| analog ground: switch plates and OTA inputs                     |
 
 ## Results
 
-Every figure below was printed by the two sign-off runs of `make test`, as CI runs them, with the
-kit's models. `signoff run signoff/shiftlessbiquad.toml` judges every row on the schematic
-netlists with their estimated wire loads. `signoff run signoff/sbq_int2.toml` judges f0 and Q again
-with the second integrator sbq_int2 drawn and extracted (capacitance only) and every other block as
-its schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and
+Every figure in the first table was printed by the three sign-off runs of `make test`, as CI runs
+them, with the kit's models. `signoff run signoff/shiftlessbiquad.toml` judges every row on the
+schematic netlists with their estimated wire loads. `signoff run signoff/sbq_int1.toml` and
+`signoff run signoff/sbq_int2.toml` judge f0 and Q again with one integrator drawn and extracted
+(capacitance only) and every other block as its schematic. The model rows come from the model bench
+of the first run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and
 ff_hot (ff, 1.98 V, 105 C, low R and C).
 
-| Row of the specification | Limit | Netlist | tt | ss_cold | ff_hot | Bench |
+| Row of the specification | Limit | View | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
 | Pole frequency by ring-down (Hz) | 1616.67 to 1649.33 | schematic | 1633.5 | 1633.6 | 1633.3 | ringdown |
-| | | sbq_int2 extracted | 1632.6 | 1632.8 | 1632.2 | ringdown |
+| | | sbq_int1 extracted | 1632.1 | 1632.4 | 1631.7 | ringdown |
+| | | sbq_int2 extracted | 1632.8 | 1633.1 | 1632.6 | ringdown |
+| | | model | 1633.47 | 1633.65 | 1633.29 | model |
 | Pole frequency, 10 mismatch samples at tt (Hz) | 1616.67 to 1649.33 | schematic | 1633.3 to 1633.6 | | | ringdown |
-| | | sbq_int2 extracted | 1632.3 to 1632.8 | | | ringdown |
-| Pole Q by ring-down | 14.4 to 17.6 | schematic | 16.026 | 16.029 | 16.022 | ringdown |
-| | | sbq_int2 extracted | 16.143 | 16.132 | 16.155 | ringdown |
-| Pole Q, 10 mismatch samples at tt | 14.4 to 17.6 | schematic | 16.018 to 16.034 | | | ringdown |
-| | | sbq_int2 extracted | 16.130 to 16.150 | | | ringdown |
-| Gain at the fitted f0, 50 mV tone (dB) | 9.0 to 11.0 | schematic | 10.03 | 10.05 | 10.02 | tone |
-| OTA phase margin, worst of four (deg) | at least 60 | schematic | 74.3 | 85.9 | 69.1 | stability |
+| | | sbq_int1 extracted | 1631.8 to 1632.3 | | | ringdown |
+| | | sbq_int2 extracted | 1632.6 to 1633.0 | | | ringdown |
+| Pole Q by ring-down | 14.4 to 17.6 | schematic | 16.039 | 16.031 | 16.030 | ringdown |
+| | | sbq_int1 extracted | 16.025 | 16.019 | 16.014 | ringdown |
+| | | sbq_int2 extracted | 16.143 | 16.127 | 16.152 | ringdown |
+| | | model | 16.029 | 16.030 | 16.028 | model |
+| Pole Q, 10 mismatch samples at tt | 14.4 to 17.6 | schematic | 16.030 to 16.056 | | | ringdown |
+| | | sbq_int1 extracted | 16.018 to 16.043 | | | ringdown |
+| | | sbq_int2 extracted | 16.137 to 16.157 | | | ringdown |
+| Gain at the fitted f0, 50 mV tone (dB) | 9.0 to 11.0 | schematic | 10.09 | 10.10 | 10.08 | tone |
+| OTA phase margin, worst of four (deg) | at least 60 | schematic | 83.0 | 101.3 | 66.2 | stability |
 | Start-up, periods after the supply ramp | at most 8 | schematic | 0 | 0 | 0 | startup |
-| Supply power (uW) | at most 90 | schematic | 45.8 | | | power |
-| Pole frequency (Hz) | | model | 1633.45 | 1633.64 | 1633.25 | model |
-| Pole Q | | model | 16.027 | 16.028 | 16.024 | model |
-| Model f0 against the transistors (%) | at most 0.5 | model and schematic | 0.0004 | 0.0004 | 0.0012 | model |
-| Model Q against the transistors (%) | at most 5 | model and schematic | 0.0014 | 0.011 | 0.017 | model |
-| Model magnitude against H(z), 200 Hz to 3 kHz (dB, stretch) | at most 0.5 | model and schematic | 0.0014 | 0.009 | 0.009 | model |
-| Output noise, 0 to 4 kHz (uV rms, stretch, estimate) | at most 300 | schematic | 508 | 412 | 714 | noise |
+| Supply power (uW) | at most 90 | schematic | 40.9 | | | power |
+| Model f0 against the transistors (%) | at most 0.5 | model and schematic | 0.0002 | 0.0007 | 0.0005 | model |
+| Model Q against the transistors (%) | at most 5 | model and schematic | 0.062 | 0.010 | 0.011 | model |
+| Model magnitude against H(z), 200 Hz to 3 kHz (dB, stretch) | at most 0.5 | model and schematic | 0.004 | 0.009 | 0.008 | model |
+| Output noise, 0 to 4 kHz (uV rms, stretch, estimate) | at most 300 | schematic | 248.9 | 195.2 | 296.3 | noise |
+
+The noise estimate splits as follows in the same run (each part in uV rms, added in power):
+
+| Part | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| kT/C of the switched capacitors and the held input | 174.4 | 144.7 | 208.6 |
+| OTA1 | 141.3 | 104.1 | 167.5 |
+| OTA2 | 107.5 | 79.4 | 127.4 |
+| Total | 248.9 | 195.2 | 296.3 |
 
 Two rows of the project's own hold the headroom of the OTA's cascoded sink, with the output at
-agnd - 0.4 V, at -40 C and at 105 C at each corner, because `make crossings` once found the cascode
-out of saturation at ss, 105 C and 1.62 V. The least margin is 30 mV for the sink (ss_cold, -40 C)
-and 24 mV for the cascode (ss_cold moved to 105 C).
+agnd - 0.4 V, at -40 C and at 105 C at each corner. The least margin is 19 mV for the sink
+(ss_cold, -40 C) and 24 mV for the cascode (ss_cold moved to 105 C).
 
-Both runs end with SIGNOFF PASS. The run of the drawn core has zero DRC errors in Magic and
-KLayout, an LVS match, and every f0 and Q row met. The output noise is a stretch row, which gates
-nothing, and it is missed: the estimate is about twice the limit, mostly from the wideband noise
-of the OTAs that each integrator samples at the end of p1. It stands in signoff/pending with its
-figures, and the design notes give what was tried.
+The runs of sbq_int1 and sbq_int2 end with SIGNOFF PASS, with zero DRC errors in Magic and
+KLayout, an LVS match, every f0 and Q row met and their planted layout faults caught. The run of
+signoff/shiftlessbiquad.toml ends with SIGNOFF OPEN, because the rows of the second channel and its
+divider are not built yet and stand in signoff/pending. Every row of the first channel is met,
+the noise estimate among them, and its planted faults are caught.
+
+Each OTA draws 9.73 uA at tt: a tail of six units (6.3 uA) for an lvt pair of gm 76 uS, and a
+second stage of 3.4 uA with a 256 um driver. Its Miller capacitor is 52.1 pF, cap_mim_m3_1 and
+cap_mim_m3_2 stacked over one 114 um square. The loop crossover of OTA1 in p1, the feedback factor
+times the unity-gain frequency, is 86.5, 89.7 and 80.5 kHz at tt, ss_cold and ff_hot (stability
+bench). The datasheet and doc/corners.md give the block figures.
 
 The real-number model (model/sbq_biquad.sv, run in Icarus) applies the two charge equations once
 a period with each OTA's finite gain and single-pole settling. It reads its capacitor ratios from
 the netlist that signoff simulates and its OTA gain and unity-gain frequency from an AC run of
-sbq_ota at the same corner. `make response` sweeps it at one corner and draws the curve at tt in
-[doc/img/response.png](doc/img/response.png).
+sbq_ota at the same corner. `make response` sweeps it and draws
+[doc/img/response.png](doc/img/response.png) at tt.
 
-Both integrators are drawn from one set of tiles (scripts/layout_tiles.py and the OTA tile in
-scripts/layout_ota.py). sbq_int1 measures 339.85 um x 174.59 um (59334 um2) and sbq_int2 339.85 um x
-176.19 um (59878 um2). In each, the capacitor array of 30 units inside its ring of dummies and the
-OTA with its stacked Miller capacitor take most of the area. Their layouts are in
-[doc/img/sbq_int1_layout.png](doc/img/sbq_int1_layout.png) and
-[doc/img/sbq_int2_layout.png](doc/img/sbq_int2_layout.png), drawn by `make png`.
+| Drawn cell | Size (um) | Area (um2) | Layout |
+|---|---|---|---|
+| sbq_int1 | 339.85 x 174.59 | 59334 | [doc/img/sbq_int1_layout.png](doc/img/sbq_int1_layout.png) |
+| sbq_int2 | 339.85 x 176.19 | 59878 | [doc/img/sbq_int2_layout.png](doc/img/sbq_int2_layout.png) |
+
+The areas are those of the sign-off runs, and the pictures are drawn by `make png`. Each
+integrator is mostly its capacitor array of 30 units inside a ring of dummies, and its OTA
+(151.6 um x 126.6 um) is mostly the stacked Miller capacitor.
 
 One ring-down of the filter with an extracted integrator at tt (55 clock periods with the time step
-capped at 0.5 us) takes about 2 minutes of CPU time on one thread: 119 s with sbq_int1 and 122 s with
-sbq_int2 (`signoff sim signoff/sbq_int1.toml ringdown --corner tt --samples 0`). With one core each
-(`signoff run -j 1`), the sign-off runs of the two drawn integrators took 29 minutes of wall time side
-by side, nearly all of it their 13 ring-downs.
+capped at 0.5 us) takes 119 s of CPU time on one thread for sbq_int1 and 122 s for sbq_int2
+(`signoff sim signoff/sbq_intN.toml ringdown --corner tt --samples 0`). On 8 cores the whole of
+.ci/run, from a clean clone with an empty HOME, took WALL s of wall time: the layout build, pytest
+and the three sign-off runs side by side with their planted faults.
+
+`make noise_check` repeats the estimate's sampling of the OTA noise in the time domain on sbq_int2
+at tt. Over 1000 samples the variance at the virtual ground is 1.07 times the estimate's for the
+same source (12.10 against 11.70 uV rms).
 
 The curves and block figures are in the [datasheet](doc/datasheet.md), and the block figures at
-the crossings of the ranges and the filter figures over mismatch at every corner are in
-[doc/corners.md](doc/corners.md). The
-[design review](doc/design_review.rst) lists the cases that the plan was checked against, and the
-[design notes](doc/design_notes.md) keep each failure met on the way with its fix.
+the crossings of the ranges, the filter figures over mismatch at every corner and the noise check
+are in [doc/corners.md](doc/corners.md). The [design review](doc/design_review.rst) lists the cases
+that the plan was checked against, and the [design notes](doc/design_notes.md) keep each failure
+met on the way with its fix.
 
 ## Ports
 
@@ -128,7 +153,7 @@ On a fresh machine these two commands do all of the set-up:
 | `make layout` | `make gds`, then signoff/sbq_int1.toml and signoff/sbq_int2.toml side by side (DRC, LVS, extraction, ring-down) |
 | `make png` | the layout pictures doc/img/sbq_int1_layout.png and doc/img/sbq_int2_layout.png |
 | `make response CORNER=ff` | the model bench at one corner and the model's magnitude against H(z), in doc/img/response.png at tt and in build/response_CORNER.png elsewhere |
-| `make datasheet` | doc/datasheet.md from doc/datasheet.md.in and the records of the last runs (`make typical`, both sign-off runs, `make response`); `ALLOW_MISSING=1` writes "not run" for a missing record |
+| `make datasheet` | doc/datasheet.md from doc/datasheet.md.in and the records of the last runs (`make typical`, the three sign-off runs, `make response`); `ALLOW_MISSING=1` writes "not run" for a missing record |
 | `make caps` | types out the capacitor arrays again from scripts/gen_caps.py |
 | `make sizes` | builds the gm/ID tables and prints the OTA sizes |
 

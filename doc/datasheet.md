@@ -5,8 +5,8 @@ shiftlessbiquad is a switched-capacitor bandpass biquad with its poles at 1633 H
 10 dB of gain at the pole frequency, clocked at 8 kHz. It holds its centre frequency and Q from
 1.62 to 1.98 V and from -40 to 105 C. Every figure on this page comes from simulation with the
 SKY130 models, and each table names the run that printed it and whether it ran on the schematic
-netlists, on the filter with its second integrator sbq_int2 drawn and extracted, or on the
-real-number model. A cell that reads "not run" has no record yet.
+netlists, on the filter with one of its integrators (sbq_int1 or sbq_int2) drawn and extracted,
+or on the real-number model. A cell that reads "not run" has no record yet.
 
 ## Ports
 
@@ -61,7 +61,7 @@ periods.
 
 Feed 1 uA into ibias from a source on vdd. The OTAs mirror it from vbn in units of a W=1 um, L=2 um
 device. agnd must sit at vdd/2 behind an impedance near 1 kOhm. The error on agnd that the switching
-leaves when an early phase opens its plates is at most 0.0025 uV at tt (power bench of `signoff run
+leaves when an early phase opens its plates is at most 0.0015 uV at tt (power bench of `signoff run
 signoff/shiftlessbiquad.toml`, on the schematic).
 
 ## Characteristics
@@ -69,26 +69,30 @@ signoff/shiftlessbiquad.toml`, on the schematic).
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff,
 1.98 V, 105 C, low R and C). Rows on the schematic were judged by `signoff run
 signoff/shiftlessbiquad.toml` (`make signoff`), with the estimated wire loads on the OTA and clock
-lines. Rows on the extracted sbq_int2 were judged by `signoff run signoff/sbq_int2.toml` (`make
-layout`), with sbq_int2 extracted (capacitance only) and every other block as its schematic. The
-status is the one that each run wrote.
+lines. Rows on an extracted integrator were judged by `signoff run signoff/sbq_int1.toml` and
+`signoff run signoff/sbq_int2.toml` (`make layout`), with that integrator extracted (capacitance
+only) and every other block as its schematic. The status is the one that each run wrote.
 
 | Figure | Limit | Netlist | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | Pole frequency by ring-down (Hz) | 1616.67 to 1649.33 | schematic | 1633.5 | 1633.6 | 1633.3 | met on the schematic |
-|  |  | extracted sbq_int2 | 1632.6 | 1632.8 | 1632.2 | met |
+|  |  | extracted sbq_int1 | 1632.1 | 1632.4 | 1631.7 | met |
+|  |  | extracted sbq_int2 | 1632.8 | 1633.1 | 1632.6 | met |
 | Pole frequency, 10 mismatch samples (Hz) | 1616.67 to 1649.33 | schematic | 1633.3 to 1633.6 |  |  | met on the schematic |
-|  |  | extracted sbq_int2 | 1632.3 to 1632.8 |  |  | met |
-| Pole Q by ring-down | 14.4 to 17.6 | schematic | 16.026 | 16.029 | 16.021 | met on the schematic |
-|  |  | extracted sbq_int2 | 16.143 | 16.132 | 16.155 | met |
-| Pole Q, 10 mismatch samples | 14.4 to 17.6 | schematic | 16.018 to 16.034 |  |  | met on the schematic |
-|  |  | extracted sbq_int2 | 16.130 to 16.150 |  |  | met |
-| Gain at the fitted f0, 50 mV tone (dB) | 9 to 11 | schematic | 10.03 | 10.05 | 10.02 | met on the schematic |
-| OTA phase margin, least of four (deg) | at least 60 | schematic | 74.3 | 85.9 | 69.1 | met on the schematic |
+|  |  | extracted sbq_int1 | 1631.8 to 1632.3 |  |  | met |
+|  |  | extracted sbq_int2 | 1632.6 to 1633.0 |  |  | met |
+| Pole Q by ring-down | 14.4 to 17.6 | schematic | 16.039 | 16.031 | 16.030 | met on the schematic |
+|  |  | extracted sbq_int1 | 16.025 | 16.019 | 16.014 | met |
+|  |  | extracted sbq_int2 | 16.142 | 16.127 | 16.152 | met |
+| Pole Q, 10 mismatch samples | 14.4 to 17.6 | schematic | 16.030 to 16.055 |  |  | met on the schematic |
+|  |  | extracted sbq_int1 | 16.018 to 16.043 |  |  | met |
+|  |  | extracted sbq_int2 | 16.137 to 16.157 |  |  | met |
+| Gain at the fitted f0, 50 mV tone (dB) | 9 to 11 | schematic | 10.09 | 10.10 | 10.08 | met on the schematic |
+| OTA phase margin, least of four (deg) | at least 60 | schematic | 83.0 | 101.3 | 66.2 | met on the schematic |
 | Start-up, periods after the supply ramp | at most 8 | schematic | 0 | 0 | 0 | met on the schematic |
-| Supply power (uW) | at most 90 | schematic | 45.8 |  |  | met on the schematic |
-| OTA sink above saturation, output at agnd - 0.4 V, least of -40 and 105 C (mV) | at least 0 | schematic | 37 | 30 | 43 | met on the schematic |
-| OTA cascode above saturation, output at agnd - 0.4 V, least of -40 and 105 C (mV) | at least 0 | schematic | 121 | 24 | 217 | met on the schematic |
+| Supply power (uW) | at most 90 | schematic | 40.9 |  |  | met on the schematic |
+| OTA sink above saturation, output at agnd - 0.4 V, least of -40 and 105 C (mV) | at least 0 | schematic | 26 | 19 | 33 | met on the schematic |
+| OTA cascode above saturation, output at agnd - 0.4 V, least of -40 and 105 C (mV) | at least 0 | schematic | 120 | 24 | 216 | met on the schematic |
 
 The ring-down, tone and start-up benches also ran over 10 fixed-seed mismatch samples at every
 corner, on the schematic (`make mismatch`, from doc/corners.md). Each cell gives the least and the
@@ -96,9 +100,9 @@ greatest value over the samples.
 
 | Corner | Pole frequency (Hz) | Pole Q | Gain at the fitted f0 (dB) |
 |---|---|---|---|
-| tt | 1633.3 to 1633.6 | 16.018 to 16.034 | 10.027 to 10.038 |
-| ss_cold | 1633.5 to 1633.8 | 16.021 to 16.037 | 10.04 to 10.052 |
-| ff_hot | 1633.1 to 1633.4 | 16.014 to 16.029 | 10.018 to 10.03 |
+| tt | 1633.3 to 1633.6 | 16.03 to 16.055 | 10.091 to 10.105 |
+| ss_cold | 1633.4 to 1633.8 | 16.026 to 16.037 | 10.093 to 10.104 |
+| ff_hot | 1633.1 to 1633.4 | 16.024 to 16.036 | 10.078 to 10.088 |
 
 `make crossings` ran each block's shortest bench, and the filter's ring-down, at the crossings of
 the supply and temperature ranges that the corners leave out, on the schematic. The table gives
@@ -106,23 +110,22 @@ the value of each figure that comes closest to its budget, and doc/corners.md gi
 
 | Block | Figure | Budget | Closest | At | Result |
 |---|---|---|---|---|---|
-| sbq_ota | DC gain (dB) | at least 70 | 90.957 | ff_hot_low_supply | pass |
-| sbq_ota | Unity-gain frequency, 12 pF p1 load (MHz) | at least 0.5 | 0.5178 | ff_high_rc | pass |
-| sbq_ota | Open-loop phase margin, 10 pF load (deg) | at least 60 (target 65) | 67.928 | ss_low_rc | pass |
-| sbq_ota | Supply current (uA) | at most 12 | 11.475 | ss_hot | pass |
-| sbq_ota | Tail drain-source voltage above saturation (mV) | positive | 85.185 | ss_hot | pass |
-| sbq_ota | Phase margin with integrator load, worst of four (deg) | at least 60 (target 65) | 69.106 | ss_low_rc | pass |
-| sbq_ota | Gain with the output at agnd+0.4 V (dB) | at least 70 | 86.061 | ff_hot_low_supply | pass |
-| sbq_ota | Gain with the output at agnd-0.4 V (dB) | at least 70 | 87.888 | ss_hot | pass |
-| sbq_ota | Sink and cascode above saturation, output at agnd-0.4 V (mV) | positive | 23.608 | ss_hot | pass |
+| sbq_ota | DC gain (dB) | at least 70 | 95.784 | ff_high_rc | pass |
+| sbq_ota | Loop crossover in p1, beta GBW, lower of two (kHz) | at least 80 | 64.22 | ff_high_rc | miss at ss_hot, ff_hot_low_supply, ff_high_rc |
+| sbq_ota | Open-loop phase margin, 10 pF load (deg) | at least 60 (target 65) | 64.096 | ss_low_rc | pass |
+| sbq_ota | Tail drain-source voltage above saturation (mV) | positive | 206.58 | ss_hot | pass |
+| sbq_ota | Phase margin with integrator load, worst of four (deg) | at least 60 (target 65) | 68.375 | ss_low_rc | pass |
+| sbq_ota | Gain with the output at agnd+0.4 V (dB) | at least 70 | 91.726 | ff_hot_low_supply | pass |
+| sbq_ota | Gain with the output at agnd-0.4 V (dB) | at least 70 | 94.318 | ss_hot | pass |
+| sbq_ota | Sink and cascode above saturation, output at agnd-0.4 V (mV) | positive | 23.875 | ss_hot | pass |
 | sbq_tgate | On-resistance over agnd +-0.25 V, largest (kOhm) | at most 10 | 3.4574 | ss_hot | pass |
 | sbq_clkgen | Gap between any p1 and any p2 line (ns) | at least 5 | 6.8586 | ff_cold | pass |
 | sbq_clkgen | Early edge ahead of its phase (ns) | at least 2 | 3.2108 | ff_cold | pass |
 | sbq_clkgen | Edges at the switch gates, 10 to 90% (ns) | at most 2 | 0.4336 | ss_hot | pass |
 | sbq_clkgen | Supply current, average (uA) | at most 2 | 1.0086 | ff_hot_low_supply | pass |
 | sbq_bias | Supply current with the bench current (uA) | at most 4 | 3.3125 | ff_cold | pass |
-| sbq_biquad | Pole frequency (Hz) | 1616.67 to 1649.33 | 1633.6 | ss_hot | pass |
-| sbq_biquad | Pole Q | 14.4 to 17.6 | 16.026 | ff_cold | pass |
+| sbq_biquad | Pole frequency (Hz) | 1616.67 to 1649.33 | 1633.7 | ss_hot | pass |
+| sbq_biquad | Pole Q | 14.4 to 17.6 | 16.033 | ss_hot | pass |
 
 ### Ring-down
 
@@ -142,17 +145,24 @@ angle times fs / 2 pi, and Q is |ln z| / (-2 ln |z|).
 The curves are from the stability bench of `make typical` at tt, on the schematic.
 
 The stability bench holds the clocks in p1 or p2, inserts a Tian probe at each OTA output inside its
-integrator, and puts 1 GOhm across CA and CB (bench only) so that the operating point exists. OTA2
-in p2 has the lowest margin at every corner, because its feedback factor (about 0.9) and its load
-(CC, the 2 pF output load and CB in series with Ci) are the largest. The margins below are from the
-stability bench of `signoff run signoff/shiftlessbiquad.toml`, on the schematic.
+integrator, and puts 1 GOhm across CA and CB (bench only) so that the operating point exists. The
+lowest margin is OTA2, clocks held in p2 at tt, OTA1, clocks held in p1 at ss_cold, OTA2, clocks
+held in p2 at ff_hot. The margins below are from the stability bench of `signoff run
+signoff/shiftlessbiquad.toml`, on the schematic. The second table gives the frequency at which the
+loop gain of each OTA in p1 crosses 0 dB, which is its feedback factor times its unity-gain
+frequency and must be at least 80 kHz for the settling of the fastest clock of channel B.
 
 | Phase margin (deg) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| OTA1, clocks held in p1 | 83.9 | 93.8 | 81.3 |
-| OTA1, clocks held in p2 | 91.3 | 99.5 | 86.2 |
-| OTA2, clocks held in p1 | 88.7 | 98.9 | 85.6 |
-| OTA2, clocks held in p2 | 74.3 | 85.9 | 69.1 |
+| OTA1, clocks held in p1 | 87.3 | 101.3 | 79.1 |
+| OTA1, clocks held in p2 | 93.5 | 117.5 | 76.5 |
+| OTA2, clocks held in p1 | 90.6 | 105.1 | 81.7 |
+| OTA2, clocks held in p2 | 83.0 | 107.4 | 66.2 |
+
+| Loop crossover, beta GBW (kHz) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| OTA1, clocks held in p1 | 86.5 | 89.7 | 80.5 |
+| OTA2, clocks held in p1 | 92.4 | 96.8 | 85.8 |
 
 ## Model
 
@@ -171,17 +181,17 @@ of `signoff run signoff/shiftlessbiquad.toml`. The transistor figures are from t
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Pole frequency, model (Hz) |  | 1633.451 | 1633.642 | 1633.250 |
-| Pole frequency, transistors on the schematic (Hz) |  | 1633.458 | 1633.635 | 1633.270 |
-| Pole frequency error of the model (%) | at most 0.5 | 0.00038 | 0.00042 | 0.0012 |
-| Pole Q, model |  | 16.0265 | 16.0277 | 16.0238 |
-| Pole Q, transistors on the schematic |  | 16.0262 | 16.0295 | 16.0211 |
-| Pole Q error of the model (%) | at most 5 | 0.0014 | 0.011 | 0.017 |
-| Largest error of the model's magnitude, 200 Hz to 3 kHz (dB) | at most 0.5 (stretch) | 0.0014 | 0.0091 | 0.0085 |
-| OTA1 DC gain, AC run on the schematic (dB) |  | 94.2 | 93.6 | 93.6 |
-| OTA1 unity-gain frequency, AC run on the schematic (MHz) |  | 0.731 | 0.829 | 0.649 |
-| OTA2 DC gain, AC run on the schematic (dB) |  | 94.2 | 93.6 | 93.6 |
-| OTA2 unity-gain frequency, AC run on the schematic (MHz) |  | 0.777 | 0.874 | 0.695 |
+| Pole frequency, model (Hz) |  | 1633.468 | 1633.646 | 1633.286 |
+| Pole frequency, transistors on the schematic (Hz) |  | 1633.465 | 1633.634 | 1633.294 |
+| Pole frequency error of the model (%) | at most 0.5 | 0.00016 | 0.00072 | 0.00053 |
+| Pole Q, model |  | 16.0290 | 16.0297 | 16.0279 |
+| Pole Q, transistors on the schematic |  | 16.0388 | 16.0312 | 16.0297 |
+| Pole Q error of the model (%) | at most 5 | 0.062 | 0.0097 | 0.011 |
+| Largest error of the model's magnitude, 200 Hz to 3 kHz (dB) | at most 0.5 (stretch) | 0.0042 | 0.0092 | 0.0079 |
+| OTA1 DC gain, AC run on the schematic (dB) |  | 96.7 | 95.5 | 97.7 |
+| OTA1 unity-gain frequency, AC run on the schematic (MHz) |  | 0.225 | 0.333 | 0.208 |
+| OTA2 DC gain, AC run on the schematic (dB) |  | 96.7 | 95.5 | 97.7 |
+| OTA2 unity-gain frequency, AC run on the schematic (MHz) |  | 0.232 | 0.356 | 0.216 |
 
 ![Sampled-output magnitude of the model against H(z) at tt](img/response.png)
 
@@ -203,20 +213,20 @@ noise bench of `signoff run signoff/shiftlessbiquad.toml`, on the schematic.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| kT/C of CC (uV rms) |  | 127 | 105 | 152 |
-| kT/C of CD (uV rms) |  | 124 | 103 | 149 |
-| kT/C of CF (uV rms) |  | 32 | 27 | 38 |
-| kT/C of the held input (uV rms) |  | 28 | 23 | 33 |
-| kT/C, all parts (uV rms) |  | 183 | 152 | 219 |
-| OTA1 (uV rms) |  | 376 | 304 | 541 |
-| OTA2 (uV rms) |  | 288 | 233 | 412 |
-| Output noise, 0 to 4 kHz (uV rms) | at most 300 (stretch) | 508 | 412 | 714 |
+| kT/C of CC (uV rms) |  | 121 | 101 | 145 |
+| kT/C of CD (uV rms) |  | 119 | 99 | 142 |
+| kT/C of CF (uV rms) |  | 31 | 25 | 37 |
+| kT/C of the held input (uV rms) |  | 26 | 22 | 31 |
+| kT/C, all parts (uV rms) |  | 174 | 145 | 209 |
+| OTA1 (uV rms) |  | 141 | 104 | 168 |
+| OTA2 (uV rms) |  | 107 | 79 | 127 |
+| Output noise, 0 to 4 kHz (uV rms) | at most 300 (stretch) | 249 | 195 | 296 |
 | Resistor noise ratio |  | 1.000 | 1.000 | 1.000 |
 
-The estimate misses the stretch row of 300 uV rms at every corner. Most of it is the wideband noise
-of each OTA that its integrator samples at the end of p1. The design notes give what dominates it
-and three attempts, of which the one that meets the row needs larger OTAs and a new drawing of
-sbq_int2.
+The estimate meets the stretch row of 300 uV rms at every corner. kT/C gives most of it at ss_cold
+and tt, and at ff_hot kT/C and the two OTAs' sampled wideband noise are about equal. The design
+notes give the trials that set the OTA. `make noise_check` compares the estimate's sampling with a
+time-domain run of one integrator, and doc/corners.md records both.
 
 ## Blocks
 
@@ -226,22 +236,27 @@ refresh their figures.
 
 ### sbq_ota
 
-Two-stage Miller OTA with an NMOS input pair in weak inversion (W=16, L=2, gm/ID 22), a PMOS mirror
-load, a PMOS common-source second stage with a cascoded NMOS sink (XM7 from vbn, XM8 from vbnc),
-and a nulling resistor of 12.1 kOhm in series with the 7.0 pF Miller capacitor. The tail is a plain
-copy of vbn, because a cascode there would take the 39 mV that it has left at ss_cold.
-scripts/size_ota.py prints its sizes from the gm/ID tables that scripts/gmid_tables.py builds, and
-tests/test_ota_sizes.py holds the cell to them.
+Two-stage Miller OTA with an lvt NMOS input pair in weak inversion (W=96, L=4, gm/ID 24, 76 uS), a
+long PMOS mirror load (W=24, L=4), a wide PMOS common-source second stage (W=256, L=1, 61 uS) with
+a cascoded NMOS sink of six W=1, L=4 fingers (XM7 from vbn, XM8 from vbnc), and a nulling resistor
+of 19 kOhm in series with the 52.1 pF Miller capacitor. The capacitor is cap_mim_m3_1 with
+cap_mim_m3_2 stacked over the same 114 um square. The tail is six unit copies of vbn and carries
+6.3 uA, the second stage 3.4 uA. The tail is not cascoded, because a cascode there would take the
+165 mV that it has left at ss_cold. scripts/size_ota.py prints its sizes from the gm/ID tables that
+scripts/gmid_tables.py builds, and tests/test_ota_sizes.py holds the cell to them.
 
 | Figure | Budget | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| DC gain (dB) | 75 at tt, 70 at every corner | 93.7 | 93.2 | 93.2 | ota_ac |
-| Unity-gain frequency, 12 pF load (MHz) | at least 0.5 | 0.72 | 0.82 | 0.64 | ota_ac |
-| Gain with the output at agnd + 0.4 V (dB) | 70 | 89.9 | 88.8 | 89.6 | ota_swing |
-| Gain with the output at agnd - 0.4 V (dB) | 70 | 94.7 | 93.8 | 94.4 | ota_swing |
-| Sink and cascode above saturation, output at agnd - 0.4 V (mV) | positive | 48, 185 | 30, 151 | 70, 217 | ota_swing |
-| Supply current (uA) | at most 12 at tt | 11.10 | 11.58 | 10.66 | ota_ac |
-| Tail drain-source voltage above saturation (mV) | positive | 153 | 39 | 274 | ota_ac |
+| DC gain (dB) | 75 at tt, 70 at every corner | 96.2 | 95.0 | 97.1 | ota_ac |
+| Unity-gain frequency, 12 pF load (kHz) | beta GBW of at least 80 kHz | 225 | 335 | 208 | ota_ac |
+| Gain with the output at agnd + 0.4 V (dB) | 70 | 93.0 | 91.7 | 94.0 | ota_swing |
+| Gain with the output at agnd - 0.4 V (dB) | 70 | 96.8 | 95.2 | 98.0 | ota_swing |
+| Sink and cascode above saturation, output at agnd - 0.4 V (mV) | positive | 47, 185 | 19, 153 | 83, 216 | ota_swing |
+| Supply current (uA) | at most 10 at tt | 9.73 | 10.54 | 8.98 | ota_ac |
+| Tail drain-source voltage above saturation (mV) | at least 30 at ss_cold | 286 | 165 | 410 | ota_ac |
+
+The loop crossover of each OTA in p1 (beta GBW) is under Stability. It falls to 64 to 77 kHz at the
+105 C, 1.62 V crossings (doc/corners.md).
 
 ### sbq_tgate
 
@@ -267,8 +282,8 @@ its temperature changed to -40 C, because that crossing is not a corner of the c
 ### sbq_bias
 
 A cascode NMOS mirror of the bench current gives vbn = 0.696 V and vbnc = 0.916 V at tt and draws
-3.22 uA with the bench current (budget 4 uA). vbn reaches the OTAs through a 1 MOhm, 4 pF low-pass
-(about 40 kHz), which keeps the reference's noise out of the second-stage sinks. A cascoded unit
+3.22 uA with the bench current (budget 4 uA). vbn reaches the OTAs through a 2 MOhm, 8 pF low-pass
+(about 10 kHz), which keeps the reference's noise out of the second-stage sinks. A cascoded unit
 copy carries 0.99 to 1.00 uA, and a plain one 1.02 to 1.11 uA, depending on its drain voltage (bias
 bench at the three corners).
 
@@ -278,19 +293,36 @@ Typed out by scripts/gen_caps.py, one cap_mim_m3_1 instance a unit and one small
 fraction. At tt the ratios c, d, f, i and g are within 4 ppm of the plan (caps bench). At ss_cold
 and ff_hot the model's edge growth changes, so i and g move by about 0.14% and c by 0.02%.
 
-## Layout of sbq_int2
+## Layout
+
+Both integrators are drawn by short scripts on one tile module (scripts/layout_tiles.py for the
+transmission gate, the unit capacitor, the array and the assembly, scripts/layout_ota.py for the
+OTA), with `make gds`. Each array sits in a ring of dummy units on agnd, the top plates lift to
+met5 straps and leave the array on its east side, and the gaps between them are filled with agnd
+met4. The OTA sits beside its array with the stacked Miller capacitor (4 x 4 units of 28.5 um on
+each MIM layer) at its west end and its transistors in one column. The switches sit in a row under
+the array, with the clock lines under the switch row. The figures of the filter with each layout
+are the extracted rows under Characteristics.
+
+### sbq_int1
+
+![Layout of sbq_int1](img/sbq_int1_layout.png)
+
+The picture is drawn by `make png` from build/gds/sbq_int1.gds.
+
+sbq_int1 measures 339.85 um x 174.59 um. Its array holds CA (12 units) and CC (14 units and one of
+9.06 um x 9.61 um) in a checkerboard, with the small CC unit at the centre, and Cg (two units and
+one of 11.81 um x 12.17 um) about the centre. In the extracted netlist vout has no coupling to vg
+or cc_ground, cc_signal has 0.44 fF to vg and v1 has 0.81 fF to cc_ground
+(`signoff extract signoff/sbq_int1.toml sbq_int1`).
+
+### sbq_int2
 
 ![Layout of sbq_int2](img/sbq_int2_layout.png)
 
 The picture is drawn by `make png` from build/gds/sbq_int2.gds.
 
-sbq_int2 is drawn by scripts/layout_int2.py (`make gds`) and measures 244.75 um x 170.80 um. The
-capacitor array holds CB (12 units), CD (15), CF (1) and Ci (one unit and one of 11.69 um x
-12.20 um) in common centroid, with CF at the centre and CB and CD interleaved, inside a ring of
-dummy units on agnd. The top plates lift to met5 straps and leave the array on its east side, and
-the gaps between them are filled with agnd met4. OTA2 sits east of the array with its Miller
-capacitor drawn as four 29.5 um units. The seven switches sit in a row under the array, with the
-v1 and signal-plate switches at the west end and the vg and shared_ground switches at the east end,
-and the clock lines run under the switch row. In the extracted netlist v1 has no coupling to vg or
-shared_ground, and cd_signal has 0.33 fF to vg (`signoff extract signoff/sbq_int2.toml sbq_int2`).
-The figures of the filter with this layout are the extracted rows under Characteristics.
+sbq_int2 measures 339.85 um x 176.19 um. Its array holds CB (12 units), CD (15), CF (1) and Ci
+(one unit and one of 12.23 um x 12.84 um) in common centroid, with CF at the centre and CB and CD
+interleaved. In the extracted netlist v1 has no coupling to vg or shared_ground, and cd_signal has
+0.32 fF to vg (`signoff extract signoff/sbq_int2.toml sbq_int2`).

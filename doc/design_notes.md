@@ -205,3 +205,18 @@ unit would bring 64 kHz back to about 75 kHz but take the OTA to 10.7 uA, over i
 smaller second stage raises the noise (see above), so the sizing stays. At the 16 kHz clock of the
 fastest code of channel B, p1 still lasts 12.6 time constants at 64 kHz, a settling error of
 about 3e-6.
+
+## Tap contacts off the grid in stacked rings
+
+The new OTA tile stacks several tap rings in one column. The tap helper rounded each contact's
+position on its own, so alternate contacts fell onto a 0.165 um pitch and broke licon.2 and mcon.2
+in the longer rings. The helper now places the contacts on a grid from the ring's start. sbq_int2
+drawn with the old tile stayed identical polygon for polygon after the fix.
+
+## Miller capacitor in the extraction
+
+Magic adds about 2.2 pF between out and zero of the stacked Miller capacitor, 4% over the 52.5 pF
+of the two devices, at its plain met3-met4 and met4-met5 overlap rates over the whole plate, inside
+the MIM areas too. A single MIM unit gets the same treatment, so it may be a double count of the
+plate overlap, which was not proven. It lowers the unity-gain frequency of the drawn OTAs slightly and raises
+their phase margin, and the extracted ring-downs meet f0 and Q with it.
