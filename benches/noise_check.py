@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from sbq.bench import FS, PERIOD  # noqa: E402
 from sbq.fit import RecordError  # noqa: E402
@@ -17,14 +18,11 @@ from sbq.ngspice import ROOT, bench_deck, log_figures, run, run_sparse  # noqa: 
 from sbq.noise import OtaNoise, feedback_factors, read_input_noise, sample_variance  # noqa: E402
 from sbq.record import read_wrdata, vector  # noqa: E402
 
-OTA_DECK = ROOT / "benches" / "noise_ota.sp"
+from noise import LARGE_UM, OTA_DECK, SMALL_UM  # noqa: E402
+
 CLOCK_DECK = ROOT / "benches" / "noise_clocks.sp"
 TEMPLATE = ROOT / "benches" / "noise_check.sp"
 INTEGRATOR = ROOT / "cells" / "sbq_int2.spice"
-
-# Sides of the two MIM units in the OTA deck
-SMALL_UM = 10.0
-LARGE_UM = 20.0
 
 # Density that sizes the source
 SIZING_HZ = 1e5

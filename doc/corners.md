@@ -128,17 +128,16 @@ a one-pole loop passes, so the estimate for an ideal white source is given as we
 | OTA2 output, measured (uV rms) | 43.692 |
 | OTA2 output, estimate through the charge equation of sbq_int2 (uV rms) | 41.725 |
 | OTA2 output, measured over estimated variance | 1.0965 |
-| Transient run (s) | 182.5 |
+| Transient run (s) | 210.4 |
 
 The virtual ground ratio of 1.0686 lies within three standard errors (13 %) of one, so the time
 domain agrees with the estimate there. The OTA2 output ratio of 1.0965 lies within three standard
 errors (39 %) of one, so the time domain agrees with the estimate there.
 
 The time step is capped at the 0.5 us hold time of the source, under a third of the closed-loop time
-constant, because every new value of the source is a breakpoint anyway. In a trial of 16 periods,
-caps of 0.1 us and 25 ns moved the sampled variance by 3.6 % and 0.2 %. The phase lines come from
+constant, because every new value of the source is a breakpoint anyway. The phase lines come from
 ideal sources with the edge delays that sbq_clkgen shows at tt, which a short run of the generator
-measures first. The whole call took 188 s of wall time on one thread.
+measures first. The whole call took 215 s of wall time on one thread.
 
 `make noise_check` wrote this section with this command:
 
