@@ -220,3 +220,11 @@ of the two devices, at its plain met3-met4 and met4-met5 overlap rates over the 
 the MIM areas too. A single MIM unit gets the same treatment, so it may be a double count of the
 plate overlap, which was not proven. It lowers the unity-gain frequency of the drawn OTAs slightly and raises
 their phase margin, and the extracted ring-downs meet f0 and Q with it.
+
+## Planted CF fault left behind by the larger unit
+
+The first CI run after the unit capacitor grew to 16.43 um failed in the faults check, because the
+patch of cf_unit_short still named the 15.66 um line of cells/sbq_cap_int2.spice and no longer
+applied. The patch now types CF 14.43 um long in place of 16.43 um, which gives Q 18.2 at tt on
+the ring-down, against the limit of 17.6. Any later change of the unit must rewrite it, and the
+faults check fails loudly when it is forgotten.
