@@ -99,7 +99,7 @@ integrator is mostly its capacitor array of 30 units inside a ring of dummies, a
 One ring-down of the filter with an extracted integrator at tt (55 clock periods with the time step
 capped at 0.5 us) takes 119 s of CPU time on one thread for sbq_int1 and 122 s for sbq_int2
 (`signoff sim signoff/sbq_intN.toml ringdown --corner tt --samples 0`). On 8 cores the whole of
-.ci/run, from a clean clone with an empty HOME, took 763 s of wall time: the layout build, pytest
+.ci/run, from a clean clone with an empty HOME, took 833 s of wall time: the layout build, pytest
 and the three sign-off runs side by side with their planted faults.
 
 `make noise_check` repeats the estimate's sampling of the OTA noise in the time domain on sbq_int2
