@@ -15,7 +15,7 @@ TEMP ?=
 corner_of = $(or $(filter tt ss_cold ff_hot,$(1)),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(1))
 at = $(if $(VDD),--at vdd=$(VDD) --at vagnd=$(shell python3 -c 'print($(VDD) / 2)'),) $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: setup gds layout png test typical datasheet response ringdown corners crossings mismatch noise_check stability power startup caps gmid sizes pytest signoff clean
+.PHONY: setup gds layout png test typical datasheet response response_transistors ringdown corners crossings mismatch noise_check stability power startup caps gmid sizes pytest signoff clean
 
 setup: $(VENV)/.done
 
@@ -75,16 +75,22 @@ datasheet: setup
 	python3 scripts/datasheet.py $(if $(ALLOW_MISSING),--allow-missing)
 
 # model sweep against H(z) at one corner
-# The datasheet shows the tt curve, so only tt writes the committed plot.
 RESPONSE_CORNER = $(call corner_of,$(CORNER))
 RESPONSE_RUN = build/signoff/response_$(RESPONSE_CORNER)
-RESPONSE_PNG = $(if $(filter tt,$(RESPONSE_CORNER)),doc/img/response.png,build/response_$(RESPONSE_CORNER).png)
 
 response: setup
 	rm -rf $(RESPONSE_RUN)
 	signoff sim $(CONFIG) model --corner $(RESPONSE_CORNER) --samples 0 --out $(RESPONSE_RUN)
-	python3 scripts/response_plot.py $(RESPONSE_RUN) $(RESPONSE_PNG)
-	@echo "response: $(RESPONSE_CORNER) plot in $(RESPONSE_PNG)$(if $(filter tt,$(RESPONSE_CORNER)),,; doc/img/response.png is written at tt only)"
+	python3 scripts/response_plot.py $(RESPONSE_RUN) build/response_$(RESPONSE_CORNER).png
+
+# tones on the transistors at three corners beside the model and H(z), for the datasheet's plot
+RESPONSE_TONES = 200,500,1000,1633,2500,3000,3500,3900
+
+response_transistors: setup
+	rm -rf build/signoff/response_transistors
+	SBQ_RESPONSE_HZ=$(RESPONSE_TONES) signoff sim $(CONFIG) response --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	    --out build/signoff/response_transistors
+	python3 scripts/response_plot.py build/signoff/response_transistors doc/img/response.png
 
 # f0 and Q of every view whose configuration exists, each drawn view built first
 ringdown: setup

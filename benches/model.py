@@ -1,5 +1,6 @@
 """Real-number model against the transistors."""
 
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -41,6 +42,9 @@ BENCH_LOAD = 2e-12
 NOMINAL_DW = 0.15
 NOMINAL_CAPACITANCE = 2e-15
 
+# Frequency at which the OTA's input capacitance is read, near the closed-loop bandwidth in p1
+INPUT_HZ = 1e5
+
 
 def amplifiers(folder: Path, header: str, netlist: str):
     """Capacitor ratios and OTA parameters at this corner."""
@@ -55,16 +59,23 @@ def amplifiers(folder: Path, header: str, netlist: str):
     load2 = feedback2 * around2 / (feedback2 + around2) + BENCH_LOAD + WIRE_LOAD
 
     deck = bench_deck(OTA_DECK, header, netlist, {"cload1 ": f"cload1 out1 0 {load1:.4e}",
-                                                   "cload2 ": f"cload2 out2 0 {load2:.4e}"})
+                                                   "cload2 ": f"cload2 out2 0 {load2:.4e}",
+                                                   "cload3 ": f"cload3 out3 0 {load1:.4e}"})
     log = run(deck, folder, "model_ota")
-    measured = log_figures(log, ["c_small", "c_large"])
+    measured = log_figures(log, ["c_small", "c_large", "c_input"])
     dw, per_area = mim_constants(abs(measured["c_small"]) / (2 * np.pi * 1e3),
                                  abs(measured["c_large"]) / (2 * np.pi * 1e3), 10.0, 20.0)
-    capacitors = capacitor_ratios(text, dw, per_area)
     ota1 = read_ota_record(folder / "ota1.dat", "gain1_db")
     ota2 = read_ota_record(folder / "ota2.dat", "gain2_db")
+
+    # Add the OTA's input capacitance to each virtual ground, because CD samples v1 before OTA1 has recovered it
+    input_farad = abs(measured["c_input"]) / (2 * np.pi * INPUT_HZ)
+    capacitors = capacitor_ratios(text, dw, per_area)
+    areas, _ = capacitor_areas(text, dw)
+    capacitors = dataclasses.replace(capacitors, p1=capacitors.p1 + input_farad / (per_area * areas["ca"]),
+                                     p2=capacitors.p2 + input_farad / (per_area * areas["cb"]))
     print(f"model: MIM dw {dw * 1e3:.1f} nm, {per_area * 1e15:.4f} fF/um2; p1 loads {load1 * 1e12:.2f} pF (OTA1),"
-          f" {load2 * 1e12:.2f} pF (OTA2)", flush=True)
+          f" {load2 * 1e12:.2f} pF (OTA2); OTA input {input_farad * 1e12:.3f} pF", flush=True)
     return capacitors, ota1, ota2
 
 
@@ -78,24 +89,28 @@ def model_ringdown(parameters: ModelParameters, folder: Path):
     count = STEP_PERIOD + RINGDOWN_PERIODS
     reset = (np.arange(count) < RESET_PERIODS).astype(int)
     vh = np.where(np.arange(count) >= STEP_PERIOD, STEP / 2, -STEP / 2)
-    _, vout = run_model(parameters, reset, vh, folder, "model_ringdown")
+    _, vout = run_model(parameters, reset, vh, np.zeros(count), folder, "model_ringdown")
     return fit_ringdown(vout[STEP_PERIOD:], FS)
 
 
-def model_sweep(parameters: ModelParameters, pole: complex, folder: Path, centre: float):
-    """Sampled-output magnitude of the model, one tone at a time, from one Icarus run."""
+def sweep_frequencies(centre: float) -> np.ndarray:
     frequency = np.unique(np.round(np.r_[np.geomspace(SWEEP_LOW, SWEEP_HIGH, 41),
                                          np.linspace(centre - 150, centre + 150, 31)], 3))
-    frequency = frequency[(frequency >= SWEEP_LOW) & (frequency <= SWEEP_HIGH)]
+    return frequency[(frequency >= SWEEP_LOW) & (frequency <= SWEEP_HIGH)]
+
+
+def model_sweep(parameters: ModelParameters, pole: complex, folder: Path, frequency) -> np.ndarray:
+    """Sampled-output magnitude of the model, one tone at a time, from one Icarus run."""
     n = np.arange(TONE_PERIODS)
-    reset = np.tile((n < 2).astype(int), frequency.size)
+    reset = np.tile((n < 2).astype(int), len(frequency))
     vh = np.concatenate([TONE * np.sin(2 * np.pi * f * n / FS) for f in frequency])
-    _, vout = run_model(parameters, reset, vh, folder, "model_sweep")
+    slope = np.concatenate([TONE * 2 * np.pi * f * np.cos(2 * np.pi * f * n / FS) for f in frequency])
+    _, vout = run_model(parameters, reset, vh, slope, folder, "model_sweep")
     magnitude = []
     for index, f in enumerate(frequency):
         samples = vout[index * TONE_PERIODS + TONE_SKIP:(index + 1) * TONE_PERIODS]
         magnitude.append(fit_tone(samples, FS, f, pole).amplitude / TONE)
-    return frequency, np.array(magnitude)
+    return np.array(magnitude)
 
 
 def main() -> int:
@@ -108,7 +123,8 @@ def main() -> int:
         capacitors, ota1, ota2 = amplifiers(folder, header, netlist)
         parameters = ModelParameters(capacitors, ota1, ota2, SETTLE)
         print(f"model: c {capacitors.c:.5f}, g {capacitors.g:.5f}, d {capacitors.d:.5f}, f {capacitors.f:.5f},"
-              f" i {capacitors.i:.5f}", flush=True)
+              f" i {capacitors.i:.5f}, p1 {capacitors.p1:.5f}, p2 {capacitors.p2:.5f}", flush=True)
+        print(f"model: gm1 / Cm of OTA1 {ota1.unity_hz / 1e3:.2f} kHz, OTA2 {ota2.unity_hz / 1e3:.2f} kHz", flush=True)
 
         # transistors
         print(f"model: transistor ring-down of {RINGDOWN_PERIODS} periods", flush=True)
@@ -118,7 +134,8 @@ def main() -> int:
         # model ring-down and sweep
         model = model_ringdown(parameters, folder)
         print(f"model: model f0 {model.f0_hz:.3f} Hz, Q {model.q:.4f}", flush=True)
-        frequency, magnitude = model_sweep(parameters, model.pole, folder, transistors.f0_hz)
+        frequency = sweep_frequencies(transistors.f0_hz)
+        magnitude = model_sweep(parameters, model.pole, folder, frequency)
         rebuilt = rebuilt_response(transistors.a1, transistors.a2, frequency, FS)
         error_db = 20 * np.log10(magnitude / rebuilt)
         worst = int(np.argmax(np.abs(error_db)))
@@ -144,6 +161,7 @@ def main() -> int:
     for name, ota in (("ota1", ota1), ("ota2", ota2)):
         print(f"{name}_gain_db = {20 * np.log10(ota.gain):.3f}")
         print(f"{name}_gbw_mhz = {ota.gbw_hz / 1e6:.4f}")
+        print(f"{name}_unity_khz = {ota.unity_hz / 1e3:.3f}")
     return 0
 
 

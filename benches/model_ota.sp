@@ -19,6 +19,13 @@ rservo2 out2 inn2 1g
 cservo2 inn2 agnd 1
 cload2 out2 0 10p
 
+* input capacitance of OTA1's - input: the servo holds the operating point, vprobe drives the input
+xota3 agnd inn3 out3 vbn vbnc vdd 0 sbq_ota
+rservo3 out3 servo3 1g
+cservo3 servo3 agnd 1
+vprobe inn3 servo3 dc 0 ac 1
+cload3 out3 0 10p
+
 * two square MIM units give dw and the capacitance per area at this corner
 vunit unit 0 dc 0 ac 1
 vsmall unit small_top 0
@@ -27,7 +34,7 @@ vlarge unit large_top 0
 xlarge large_top 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 .control
-save v(out1) v(out2) v(inp) i(vsmall) i(vlarge)
+save v(out1) v(out2) v(out3) v(inp) i(vsmall) i(vlarge) i(vprobe)
 op
 let vout1_op = v(out1)
 let vout2_op = v(out2)
@@ -37,8 +44,10 @@ let gain1_db = vdb(out1) - vdb(inp)
 let gain2_db = vdb(out2) - vdb(inp)
 let small = imag(i(vsmall))
 let large = imag(i(vlarge))
+let probe = imag(i(vprobe))
 meas ac c_small find small at=1k
 meas ac c_large find large at=1k
+meas ac c_input find probe at=100k
 set wr_singlescale
 set wr_vecnames
 wrdata ota1.dat gain1_db

@@ -14,6 +14,8 @@ module sbq_biquad_tb;
     parameter real GBW1 = 0.0;
     parameter real GAIN2 = 0.0;
     parameter real GBW2 = 0.0;
+    parameter real UNITY1 = 0.0;
+    parameter real UNITY2 = 0.0;
     parameter real SETTLE = 0.0;
 
     localparam int PERIOD_NS = 125000;
@@ -21,14 +23,16 @@ module sbq_biquad_tb;
     logic clk = 1'b0;
     logic rst = 1'b1;
     real vh = 0.0;
+    real vh_slope = 0.0;
     real v1;
     real vout;
 
     sbq_biquad_model #(
         .C(C), .G(G), .D(D), .F(F), .I(I), .P1(P1), .P2(P2),
-        .GAIN1(GAIN1), .GBW1(GBW1), .GAIN2(GAIN2), .GBW2(GBW2), .SETTLE(SETTLE)
+        .GAIN1(GAIN1), .GBW1(GBW1), .GAIN2(GAIN2), .GBW2(GBW2),
+        .UNITY1(UNITY1), .UNITY2(UNITY2), .SETTLE(SETTLE)
     ) dut (
-        .clk(clk), .rst(rst), .vh(vh), .v1(v1), .vout(vout)
+        .clk(clk), .rst(rst), .vh(vh), .vh_slope(vh_slope), .v1(v1), .vout(vout)
     );
 
     string stimulus_path;
@@ -47,11 +51,11 @@ module sbq_biquad_tb;
         response = $fopen(response_path, "w");
         if (response == 0) $fatal(1, "can't write %s", response_path);
 
-        // one line a period: reset flag and held input, then vout read in p2
+        // one line a period: reset flag, input and its slope at the end of p1, then vout read in p2
         count = 0;
         while (!$feof(stimulus)) begin
-            fields = $fscanf(stimulus, "%d %f\n", flag, vh);
-            if (fields != 2) $fatal(1, "%s: line %0d unparsed", stimulus_path, count + 1);
+            fields = $fscanf(stimulus, "%d %f %f\n", flag, vh, vh_slope);
+            if (fields != 3) $fatal(1, "%s: line %0d unparsed", stimulus_path, count + 1);
             rst = flag[0];
             clk = 1'b1;
             #(PERIOD_NS / 2) clk = 1'b0;

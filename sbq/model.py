@@ -32,7 +32,8 @@ class Capacitors:
     """Capacitor ratios of the two integrators.
 
     c, g are CC and Cg over CA; d, f, i are CD, CF and Ci over CB; p1, p2 are the
-    fixed wire loads on the top plates at each virtual ground, over CA and CB.
+    fixed capacitance at each virtual ground (top-plate wire loads, and the OTA's
+    input where the caller adds it), over CA and CB.
     """
 
     c: float
@@ -46,8 +47,11 @@ class Capacitors:
 
 @dataclass(frozen=True)
 class Amplifier:
+    """DC gain, 0 dB crossing and the unity-gain frequency of the -20 dB/decade part (gm1 / 2 pi Cm)."""
+
     gain: float
     gbw_hz: float
+    unity_hz: float
 
 
 @dataclass(frozen=True)
@@ -60,8 +64,9 @@ class ModelParameters:
     def plusargs(self) -> list:
         """Values for the testbench's parameters, as iverilog -P options."""
         values = dict(asdict(self.capacitors))
-        values.update(gain1=self.ota1.gain, gbw1=self.ota1.gbw_hz, gain2=self.ota2.gain,
-                      gbw2=self.ota2.gbw_hz, settle=self.settle_s)
+        values.update(gain1=self.ota1.gain, gbw1=self.ota1.gbw_hz, unity1=self.ota1.unity_hz,
+                      gain2=self.ota2.gain, gbw2=self.ota2.gbw_hz, unity2=self.ota2.unity_hz,
+                      settle=self.settle_s)
         return [f"-Psbq_biquad_tb.{name.upper()}={value:.12g}" for name, value in values.items()]
 
 
@@ -176,23 +181,33 @@ def ota_parameters(record: dict, name: str = "gain_db") -> Amplifier:
     f_low, f_high = np.log10(frequency[below - 1]), np.log10(frequency[below])
     g_low, g_high = gain_db[below - 1], gain_db[below]
     unity = 10 ** (f_low + (0 - g_low) * (f_high - f_low) / (g_high - g_low))
-    return Amplifier(gain=float(10 ** (dc_db / 20)), gbw_hz=float(unity))
+
+    # Take gm1 / Cm from the integrating part, a decade clear of the dominant pole and of the crossing
+    integrating = (frequency >= 10 * frequency[droop[0]]) & (frequency <= unity / 10)
+    if np.count_nonzero(integrating) < 5:
+        raise RecordError("AC record has no -20 dB/decade part a decade clear of its pole and crossing")
+    products = frequency[integrating] * 10 ** (gain_db[integrating] / 20)
+    spread = np.ptp(products) / np.median(products)
+    if spread > 0.05:
+        raise RecordError(f"gain-frequency product varies by {100 * spread:.1f} % over the -20 dB/decade part")
+    return Amplifier(gain=float(10 ** (dc_db / 20)), gbw_hz=float(unity), unity_hz=float(np.median(products)))
 
 
 def read_ota_record(path, name: str = "gain_db") -> Amplifier:
     return ota_parameters(read_wrdata(path), name)
 
 
-def write_stimulus(path: Path, reset, vh) -> None:
+def write_stimulus(path: Path, reset, vh, slope) -> None:
     reset = np.asarray(reset, dtype=int)
     vh = np.asarray(vh, dtype=float)
-    if reset.shape != vh.shape or reset.ndim != 1 or reset.size == 0:
-        raise RecordError("stimulus needs one reset flag and one input value a period")
-    path.write_text("".join(f"{flag} {value:.12e}\n" for flag, value in zip(reset, vh)))
+    slope = np.asarray(slope, dtype=float)
+    if reset.shape != vh.shape or slope.shape != vh.shape or reset.ndim != 1 or reset.size == 0:
+        raise RecordError("stimulus needs one reset flag, input value and slope a period")
+    path.write_text("".join(f"{flag} {value:.12e} {rate:.12e}\n" for flag, value, rate in zip(reset, vh, slope)))
 
 
-def run_model(parameters: ModelParameters, reset, vh, folder: Path, name: str = "model"):
-    """v1 and vout of the model, one sample a period, for input samples vh."""
+def run_model(parameters: ModelParameters, reset, vh, slope, folder: Path, name: str = "model", model: Path = MODEL):
+    """v1 and vout of the model, one sample a period, for input samples vh and slopes (V/s) at the end of p1."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise RecordError(f"{tool} is not on the PATH")
@@ -200,11 +215,11 @@ def run_model(parameters: ModelParameters, reset, vh, folder: Path, name: str = 
     stimulus = folder / f"{name}_stimulus.txt"
     response = folder / f"{name}_response.txt"
     image = folder / f"{name}.vvp"
-    write_stimulus(stimulus, reset, vh)
+    write_stimulus(stimulus, reset, vh, slope)
     response.unlink(missing_ok=True)
 
     compile_command = ["iverilog", "-g2012", "-o", str(image), "-s", "sbq_biquad_tb", *parameters.plusargs(),
-                       str(MODEL), str(TESTBENCH)]
+                       str(model), str(TESTBENCH)]
     for command in (compile_command,
                     ["vvp", "-n", str(image), f"+stimulus={stimulus}", f"+response={response}"]):
         try:

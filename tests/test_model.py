@@ -20,7 +20,7 @@ D = 1.25
 I = 0.1219 * (1 + F)
 PLAN = Capacitors(c=CD / D, g=2 * I / D, d=D, f=F, i=I, p1=0.0, p2=0.0)
 
-IDEAL = Amplifier(gain=1e12, gbw_hz=1e12)
+IDEAL = Amplifier(gain=1e12, gbw_hz=1e12, unity_hz=1e12)
 SETTLE = 62.4e-6
 
 
@@ -31,7 +31,7 @@ def parameters(capacitors=PLAN, ota1=IDEAL, ota2=IDEAL, settle=SETTLE):
 def ringdown(model, folder, count=48, step=7):
     reset = (np.arange(step + count) < 3).astype(int)
     vh = np.where(np.arange(step + count) >= step, 0.25, -0.25)
-    v1, vout = run_model(model, reset, vh, folder)
+    v1, vout = run_model(model, reset, vh, np.zeros(vh.size), folder)
     return v1[step:], vout[step:]
 
 
@@ -62,7 +62,7 @@ def test_lower_gain_lowers_q_as_the_charge_equations_give(tmp_path):
     reference = fit_ringdown(ideal, FS)
     for gain_db, q_drop, f0_drop in ((70, 1.0, 0.06), (60, 3.0, 0.2)):
         print(f"model: OTAs at {gain_db} dB")
-        amplifier = Amplifier(gain=10 ** (gain_db / 20), gbw_hz=1e12)
+        amplifier = Amplifier(gain=10 ** (gain_db / 20), gbw_hz=1e12, unity_hz=1e12)
         _, vout = ringdown(parameters(ota1=amplifier, ota2=amplifier), tmp_path)
         fit = fit_ringdown(vout, FS)
         assert 100 * (1 - fit.q / reference.q) == pytest.approx(q_drop, abs=0.1)
@@ -77,7 +77,7 @@ def test_lower_gain_lowers_q_as_the_charge_equations_give(tmp_path):
 
 def test_each_gain_acts_in_its_own_integrator(tmp_path):
     # The two Q values differ by 0.06 %, so a swap of the gains misses the tolerance
-    slow = Amplifier(gain=1000.0, gbw_hz=1e12)
+    slow = Amplifier(gain=1000.0, gbw_hz=1e12, unity_hz=1e12)
     _, first = ringdown(parameters(ota1=slow), tmp_path)
     _, second = ringdown(parameters(ota2=slow), tmp_path)
     q_first, q_second = fit_ringdown(first, FS).q, fit_ringdown(second, FS).q
@@ -92,13 +92,13 @@ def test_settling_leaves_the_single_pole_error(tmp_path):
     # OTA1 slow enough to leave exp(-2 pi GBW beta1 t) of each step unsettled
     beta1 = 1 / (1 + PLAN.c + PLAN.g)
     gbw = 1.0 / (2 * np.pi * beta1 * SETTLE)
-    v1, _ = ringdown(parameters(ota1=Amplifier(gain=1e12, gbw_hz=gbw)), tmp_path)
+    v1, _ = ringdown(parameters(ota1=Amplifier(gain=1e12, gbw_hz=gbw, unity_hz=1e12)), tmp_path)
     assert v1[0] == pytest.approx(-PLAN.g * 0.5 * (1 - np.exp(-1)), rel=1e-6)
 
 
 def test_model_refuses_unset_parameters(tmp_path):
     with pytest.raises(RecordError, match="not set"):
-        ringdown(parameters(ota1=Amplifier(gain=0.0, gbw_hz=1e6)), tmp_path)
+        ringdown(parameters(ota1=Amplifier(gain=0.0, gbw_hz=1e6, unity_hz=1e6)), tmp_path)
 
 
 def test_capacitor_ratios_of_the_arrays():
@@ -163,6 +163,17 @@ def test_ota_parameters_from_a_known_record(tmp_path):
     assert 20 * np.log10(amplifier.gain) == pytest.approx(90.0, abs=0.01)
     assert amplifier.gbw_hz == pytest.approx(unity, rel=0.005)
     assert amplifier.gbw_hz == pytest.approx(0.7e6, rel=0.05)
+
+    # the -20 dB/decade part gives gain times the first pole, above the 0 dB crossing
+    assert amplifier.unity_hz == pytest.approx(10 ** 4.5 * 23.0, rel=1e-3)
+    assert amplifier.unity_hz > 1.01 * amplifier.gbw_hz
+
+
+def test_ota_record_without_an_integrating_part_fails(tmp_path):
+    # poles only a decade apart leave no -20 dB/decade stretch clear of both
+    two_pole_record(tmp_path / "ota.dat", 40.0, 1e3, 1e4)
+    with pytest.raises(RecordError, match="-20 dB/decade"):
+        read_ota_record(tmp_path / "ota.dat")
 
 
 def test_ota_record_without_a_crossing_fails(tmp_path):

@@ -228,3 +228,43 @@ patch of cf_unit_short still named the 15.66 um line of cells/sbq_cap_int2.spice
 applied. The patch now types CF 14.43 um long in place of 16.43 um, which gives Q 18.2 at tt on
 the ring-down, against the limit of 17.6. Any later change of the unit must rewrite it, and the
 faults check fails loudly when it is forgotten.
+
+## Response towards fs/2 departs from H(z)
+
+A 50 mV tone at 3 kHz on the schematic gave -20.24 dB against -20.87 dB of H(z), and -35.77 dB
+against -42.19 dB at 3.9 kHz, while the arrays realise the zero at z = -1 exactly and the old model
+agreed with H(z) within 0.01 dB. The cause is the input of the track-and-hold, which moves through
+the whole of p1. Each OTA follows the moving charge with a virtual-ground error, and CC, CD and CF
+are opened at the end of p1e with that error on their plates. The model had no term for it, so it
+matched H(z) and not the transistors. The circuit is unchanged, and the model now carries the lag.
+
+The derivation takes each OTA as an integrator, dv/dt = -wu e, with wu = gm1 / Cm, and the input
+slope s at the end of p1. It uses the ratios of the charge equations, c = CC/CA, g = Cg/CA,
+d = CD/CB, f = CF/CB, i = Ci/CB, and p1, p2 for the fixed capacitance at each virtual ground (the
+top-plate wire loads and the OTA's input capacitance) over CA and CB.
+
+1. In p1, v1 ramps at -g s, so OTA1 holds its virtual ground at e1 = g s / wu1 once the closed
+   loop (time constant (1 + c + g + p1) / wu1, about 1.8 us) has settled.
+2. CC leaves OTA1's island at the end of p1e with the charge CC e1 on its plate. In p2 OTA1
+   recovers e1 with vh held, and v1 keeps an error of +c e1.
+3. CD is connected to v1 while OTA1 still carries its p1 error, so CD samples
+   v1 + (1 + g + p1) e1, where v1 is the value that OTA1 reaches in p2. This term carries
+   OTA1's input capacitance.
+4. In p1, vout ramps at (dg - i) s / (1 + f), so OTA2 holds e2 = -(dg - i) s / ((1 + f) wu2).
+   Its sign is opposite to Ci's own coupling, because CD brings v1's ramp with twice Ci's weight.
+5. At the end of p1e, vout stands (1 + d + f + i + p2) e2 / (1 + f) above its ideal value. CD and
+   CF leave with their charge, and OTA2 recovers e2 through CB, Ci and p2, which removes
+   (1 + i + p2) e2. That leaves (d - f (i + p2)) e2 / (1 + f) on vout.
+
+The model applies 2 as a change of v1, 3 in the value of v1 that int2 takes, and 5 as a change of
+vout, all at the falling clock edge, with the input's value and slope at the end of p1. wu comes
+from the -20 dB/decade part of the OTA's open-loop AC run at the corner, and the input capacitance
+from the same run (an AC probe on the - input of a third copy, 1.16 pF at tt). No factor is fitted
+to the transistors.
+
+The model bench and the response bench (`signoff sim signoff/shiftlessbiquad.toml response
+--corner tt`) give -20.217 dB for the model and -20.238 dB for the transistors at 3 kHz at tt, a
+gap of 0.021 dB. Each term left out moves the model at 3 kHz by 0.13 to 0.37 dB. The model takes
+each error from the slope at the end of p1 and leaves out the loop's own delay of about 1.8 us,
+which costs about 0.015 dB at 3 kHz against a time-domain run of single-pole OTAs
+(tests/test_model_lag.py).
