@@ -24,15 +24,19 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-# run sign-off configurations side by side, print their logs in order and fail if any failed
+# run sign-off configurations side by side, print their logs and CPU times in order and fail if any failed
 define side_by_side
 	mkdir -p build/logs
 	for config in $(1); do \
 	    echo "signoff run $$config"; \
-	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	    name=$$(basename $$config .toml); \
+	    /usr/bin/time -f "$$config: %U s user and %S s system CPU, %e s wall" -o build/logs/$$name.time \
+	        signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	codes=""; for pid in $$pids; do wait $$pid; codes="$$codes $$?"; done; \
 	for config in $(1); do cat build/logs/$$(basename $$config .toml).log; done; \
+	echo "CPU time of each configuration:"; \
+	for config in $(1); do cat build/logs/$$(basename $$config .toml).time; done; \
 	echo "exit codes of $(1):$$codes"; \
 	echo "pending rows:"; cat signoff/pending; \
 	for code in $$codes; do [ $$code -eq 0 ] || exit 1; done
@@ -40,7 +44,7 @@ endef
 
 # CI's test command
 test: setup gds
-	$(VENV)/bin/python -m pytest -q tests
+	/usr/bin/time -f "pytest: %U s user and %S s system CPU, %e s wall" $(VENV)/bin/python -m pytest -q tests
 	$(call side_by_side,$(CONFIG) $(CORES))
 
 # drawn integrators and the schematics that LVS reads, without the estimated wire loads

@@ -80,8 +80,18 @@ MODEL_FIGURES = [
     ("response_err_db", "Largest error of the model's magnitude, 200 Hz to 3 kHz (dB)", "model_response", None),
     ("ota1_gain_db", "OTA1 DC gain, AC run on the schematic (dB)", None, 1),
     ("ota1_gbw_mhz", "OTA1 unity-gain frequency, AC run on the schematic (MHz)", None, 3),
+    ("ota1_unity_khz", "OTA1 gm1 / 2 pi Cm, from the -20 dB/decade part of the AC run (kHz)", None, 1),
     ("ota2_gain_db", "OTA2 DC gain, AC run on the schematic (dB)", None, 1),
     ("ota2_gbw_mhz", "OTA2 unity-gain frequency, AC run on the schematic (MHz)", None, 3),
+    ("ota2_unity_khz", "OTA2 gm1 / 2 pi Cm, from the -20 dB/decade part of the AC run (kHz)", None, 1),
+]
+
+RESPONSE_FIGURES = [
+    ("gain_db", "Gain at 3 kHz, transistors on the schematic (dB)", None, 3),
+    ("model_gain_db", "Gain at 3 kHz, model (dB)", None, 3),
+    ("rebuilt_gain_db", "Gain at 3 kHz, H(z) with the poles fitted to the transistors (dB)", None, 3),
+    ("error_db", "Transistors against H(z) at 3 kHz (dB)", None, 3),
+    ("model_gap_db", "Transistors against the model at 3 kHz (dB)", "model_gap", 3),
 ]
 
 NOISE_FIGURES = [
@@ -452,6 +462,17 @@ def curve(records: Records, record: str, target: str, image: str, alt: str, sour
     return f"![{alt}]({image})\n\n{source}"
 
 
+def response_tones(records: Records) -> str:
+    path = records.find(CORNERS_PAGE, "make response_transistors", ", section Response towards fs/2")
+    if path is None:
+        return f"The table of tones is {NOT_RUN} (`make response_transistors`)."
+    rows = [line for line in section(path.read_text(), "Response towards fs/2") if line.startswith("|")]
+    if len(rows) < 3:
+        records.lack(f"{CORNERS_PAGE}, section Response towards fs/2", "make response_transistors")
+        return f"The table of tones is {NOT_RUN} (`make response_transistors`)."
+    return "\n".join(rows)
+
+
 def reflow(text: str) -> str:
     """Wrap again each prose paragraph that a filled placeholder made too long."""
     blocks = text.split("\n\n")
@@ -482,10 +503,14 @@ def build_page(root: Path, allow_missing: bool = False) -> str:
         "lowest_margin": lowest,
         "margins": margin_table,
         "model": bench_table(records, "model", MODEL_FIGURES),
-        "response_figure": curve(records, "doc/img/response.png", "make response",
-                                  "img/response.png", "Sampled-output magnitude of the model against H(z) at tt",
-                                  "The curve is the model's sweep at tt by `make response` (the model bench at tt), "
-                                  "against H(z) with the poles fitted to the transistors on the schematic."),
+        "response": bench_table(records, "response", RESPONSE_FIGURES),
+        "response_tones": response_tones(records),
+        "response_figure": curve(records, "doc/img/response.png", "make response_transistors",
+                                  "img/response.png", "50 mV tones on the transistors against the model and H(z)",
+                                  "The points are the tones on the schematic transistors at tt, ss_cold and ff_hot by "
+                                  "`make response_transistors` (the response bench with eight tones), and the lines "
+                                  "are the model's curve and H(z) with the poles fitted at each corner in the same "
+                                  "run. The lower panel gives each against H(z)."),
         "noise": bench_table(records, "noise", NOISE_FIGURES),
         "layout_int1_figure": curve(records, "doc/img/sbq_int1_layout.png", "make png", "img/sbq_int1_layout.png",
                                      "Layout of sbq_int1",
