@@ -1,7 +1,7 @@
 * sbq_ota two-stage Miller OTA
 
 * Sized for the sampled noise of its integrator: a 52 pF stacked Miller capacitor, a pair gm of
-* 2 pi 210 kHz CC and more at every corner, long devices for flicker and a wide second-stage driver,
+* 2 pi 210 kHz Cm and more at every corner, long devices for flicker and a wide second-stage driver,
 * so that the sink's noise current is small against gm6. About 9.7 uA at tt.
 
 .subckt sbq_ota inp inn out vbn vbnc vdd vss
@@ -26,7 +26,7 @@ XM7 sink vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=6 ad=0.87 as=1.16 pd=7.7
 XM8 out vbnc sink vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; gm/ID 13.2, L 2, four units, wider than the sink so the sink stays 19 mV above saturation at ss_cold
 
 * Miller compensation
-* CC is cap_mim_m3_1 with cap_mim_m3_2 over the same area, each drawn as 4 x 4 units of 28.5 um.
+* Cm is cap_mim_m3_1 with cap_mim_m3_2 over the same area, each drawn as 4 x 4 units of 28.5 um.
 XRZ first zero vss sky130_fd_pr__res_high_po w=0.69 l=39 ; 19 kOhm, about 1.1 / gm6, so that the zero stays in the left half-plane at every corner
 XCC1 zero out sky130_fd_pr__cap_mim_m3_1 w=114 l=114 ; 26.1 pF, lower half of the 52.1 pF Miller capacitor
 XCC2 out zero sky130_fd_pr__cap_mim_m3_2 w=114 l=114 ; 26.1 pF, upper half, stacked over XCC1

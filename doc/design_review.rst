@@ -187,3 +187,102 @@ divider come with that channel.
        meets the row.
      - noise bench (vout_uvrms) at every corner in signoff/shiftlessbiquad.toml; ``make
        noise_check`` for the estimate's sampling in the time domain.
+
+Review of the low-noise OTA and both drawn integrators
+------------------------------------------------------
+
+The landed channel was read as netlists and as ring-down and tone records, at 8 kHz and with the
+clock at 16 kHz, and the noise estimate's kT/C part was recomputed from the charge equations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 30 27
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The settling budget is linear, but the ring-down's 0.5 V step slews both OTAs. Cg kicks
+       OTA1's virtual ground by 90 mV before CC closes, the first stage's swing couples through
+       the 52 pF Miller capacitor, v1 and vout first move the wrong way to agnd + 0.62 V, and the
+       class-A sink pulls them back at about 0.06 V/us. At 16 kHz both virtual grounds are within
+       1.5 mV of their final value only at 70% of p1.
+     - moderate
+     - The slew rates of the OTA in its integrator are block figures of the datasheet, and the
+       datasheet states the largest input step for which both virtual grounds settle within 1 mV
+       by 90% of p1 at 8 kHz. The bound at 16 kHz is 90% of p1, judged with the second channel.
+     - SLEW_COVER
+   * - make test takes about 100 CPU minutes, and CI may run on a machine of two cores within 120
+       minutes. The extracted channel and the second channel's benches would take it near 200.
+     - serious
+     - make test is held to 180 CPU minutes. .ci/run prints its wall time and CPU time, and make
+       test prints the CPU time of pytest and of each sign-off run. The README gives both.
+     - the CPU times printed by .ci/run
+   * - The noise row is met at ff_hot with 3.7 uV to spare, while the time-domain check at tt
+       found 7 to 10% more variance than the estimate's OTA part, and it ran at tt only, on
+       sbq_int2 only.
+     - moderate
+     - make noise_check runs at tt, ss_cold and ff_hot on both integrators, and the README gives
+       its ratios beside the estimate with the noise row's margin.
+     - ``make noise_check``, recorded in doc/corners.md
+   * - The transistors depart from H(z) towards fs/2 (-20.24 dB at 3 kHz and -35.77 dB at
+       3.9 kHz against -20.87 and -42.19 dB), while the model agreed with H(z) within 0.01 dB.
+       vh tracks vin through p1, each virtual ground lags the moving input, and CC, CD and CF
+       open at the end of p1e with that lag on them. The stretch row was met only because the
+       model had no term for it.
+     - serious
+     - The model carries the lag from the OTA's gm1 / Cm and input capacitance at the same
+       corner, with nothing fitted. The response bench compares transistors, model and H(z) at
+       3 kHz, and a row of the project's own holds the transistors within 0.1 dB of the model.
+       The stretch row is judged on that model and is missed, with its attempts recorded.
+     - response bench (model_gap_db) at every corner in signoff/shiftlessbiquad.toml;
+       ``tests/test_model_lag.py``; ``make response_transistors``
+
+Review of the repairs
+---------------------
+
+The plan for the repairs above and the order of the remaining work were read once more against
+the measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 30 27
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The lag term named only Cg and Ci. v1 ramps at -g times the input slope in p1, and CD
+       brings that ramp into OTA2 with twice Ci's weight, so OTA2's lag has the opposite sign. CD
+       also samples v1 before OTA1 has recovered its own lag. With Cg and Ci alone the model reads
+       -20.89 dB at 3 kHz against the transistors' -20.24 dB.
+     - serious
+     - Three terms, each derived in the design notes: CC opened with OTA1's error, CD sampling v1
+       before OTA1 recovers (with OTA1's input capacitance), and CD and CF opened with OTA2's
+       error. The model reads -20.22 dB at tt.
+     - response bench (model_gap_db) at every corner; ``tests/test_model_lag.py`` against a
+       time-domain run of single-pole OTAs, each term's sign, and each term left out
+   * - At 16 kHz a bound of 1 mV by 75% of p1 fails at the hot low-supply crossing with high
+       capacitors, and buying it back costs about 16 uW over four OTAs, past the 90 uW of two
+       channels.
+     - moderate
+     - The bound is 90% of p1, with f0/fs and Q against 8 kHz as the deciding figures.
+     - the second channel's runs at its fastest code
+   * - The CPU budget is repaired first, but most of the load comes later (the extracted channel,
+       the second channel's benches and the response bench).
+     - serious
+     - CPU time is measured after each step, and each new bench says what it costs. The response
+       bench adds about 2.5 CPU minutes a corner.
+     - the CPU times printed by .ci/run
+   * - The plan's noise budget of 285 uV at every corner is missed at ff_hot (296 uV), and
+       closing it needs a Miller capacitor near 69 pF with a third more pair gm, which breaks the
+       power row of two channels.
+     - moderate
+     - The miss stays in the budget with its trials. The specification's 300 uV row is met, and
+       its margin is checked in the time domain at every corner.
+     - noise bench; ``make noise_check`` at three corners on both integrators
+   * - CC named both the loop's 7.9 pF capacitor and the 52 pF Miller capacitor, so a slew rate
+       read 0.34 V/us where 0.06 V/us was meant.
+     - minor
+     - The Miller capacitor is called Cm in the documents.
+     - none needed

@@ -122,8 +122,8 @@ benches beside the noise bench:
 | Attempt | Change | Noise tt / ss_cold / ff_hot (uV rms) | Power (uW) | Least phase margin (deg) |
 |---|---|---|---|---|
 | 1 | vbn filtered at 40 kHz (1 MOhm into 4 pF) in sbq_bias | 508 / 412 / 714 | 45.8 | 69.1 |
-| 2 | as 1, with CC 28 pF, input pair W32/L4 and a second stage of twice the width | 304 / 259 / 364 | 74.6 | 92.8 |
-| 3 | vbn at 10 kHz (2 MOhm into 8 pF), CC 48 pF, pair W48/L6, mirror W8/L6, second stage doubled | 239 / 201 / 288 | 74.6 | 94.0 |
+| 2 | as 1, with Cm 28 pF, input pair W32/L4 and a second stage of twice the width | 304 / 259 / 364 | 74.6 | 92.8 |
+| 3 | vbn at 10 kHz (2 MOhm into 8 pF), Cm 48 pF, pair W48/L6, mirror W8/L6, second stage doubled | 239 / 201 / 288 | 74.6 | 94.0 |
 
 Attempt 1 is adopted, because sbq_bias is not drawn and nothing else moves. Attempt 3 meets the
 stretch row at every corner, with 12 uV to spare at ff_hot before the input pair's own 1.3 pF is
@@ -191,7 +191,7 @@ time-domain cross-check (`make noise_check`) is recorded in doc/corners.md.
 
 The planted fault typed the single-layer Miller capacitor at half its area. The stacked capacitor
 has two devices, so the fault now leaves out the upper one (XCC2), the slip of a designer who types
-the stack as one layer. CC is then 26 pF, and OTA2 in p2 has 53.9 degrees at ff_hot against the
+the stack as one layer. Cm is then 26 pF, and OTA2 in p2 has 53.9 degrees at ff_hot against the
 row's 60. The margin with half the capacitor is much larger than it was at 7 pF, so tt (69.9
 degrees) and ss_cold (94.9) pass, and only ff_hot catches it.
 
