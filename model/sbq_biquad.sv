@@ -67,7 +67,7 @@ module sbq_biquad_model #(
             v1 = 0.0;
             vout = 0.0;
         end else begin
-            // virtual-ground errors of OTAs that follow a moving input: each output's slope over 2 pi UNITY
+            // virtual-ground errors while the input moves: each OTA output's slope over 2 pi UNITY
             lag1 = G * vh_slope / (2.0 * PI * UNITY1);
             lag2 = -(D * G - I) / (1.0 + F) * vh_slope / (2.0 * PI * UNITY2);
 
@@ -76,7 +76,7 @@ module sbq_biquad_model #(
                         / (1.0 + (1.0 + C + G + P1) / GAIN1);
             v1_next = v1_target + (v1 - v1_target) * LEFT1;
 
-            // CC leaves with lag1 on its plate, so int1 keeps that charge
+            // CC opens at lag1, so v1 keeps C lag1 once OTA1 recovers in p2
             v1_next = v1_next + C * lag1;
 
             // CD samples v1 before OTA1 has recovered lag1
