@@ -100,6 +100,11 @@ crossings mismatch noise_check: setup
 stability power startup: setup
 	signoff sim $(CONFIG) $@ --corner $(call corner_of,$(CORNER)) $(at)
 
+# settling of both virtual grounds after input steps of 0.5 to 1.6 V, for doc/corners.md
+.PHONY: settling
+settling: setup
+	python3 scripts/corners_report.py settling
+
 caps: setup
 	python3 scripts/gen_caps.py
 

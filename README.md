@@ -146,6 +146,7 @@ On a fresh machine these two commands do all of the set-up:
 | `make ringdown CORNER=ss VDD=1.62 TEMP=-40` | f0 and Q at one corner for every view whose configuration exists (schematic, extracted sbq_int1, sbq_int2 and channel) in one table, with the peak gain on the schematic. Drawn views are built first. |
 | `make corners` | every transient bench at tt, ss_cold and ff_hot |
 | `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges, into doc/corners.md |
+| `make settling` | the settled fraction of p1 for both virtual grounds after input steps of 0.5 to 1.6 V at tt, ss_cold and ff_hot, and the largest step that settles by 90 %, into doc/corners.md (about 11 minutes) |
 | `make mismatch` | the ring-down, tone and start-up over 10 fixed-seed mismatch samples at each corner, into doc/corners.md |
 | `make noise_check` | the sampled noise of OTA2 in sbq_int2 in the time domain against the noise estimate at tt, into doc/corners.md (about 4 minutes) |
 | `make stability CORNER=ff` | the four OTA phase margins at one corner |
