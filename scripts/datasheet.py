@@ -99,6 +99,10 @@ NOISE_FIGURES = [
 # Figures of doc/corners.md that the page quotes
 MISMATCH_FIGURES = ["Pole frequency (Hz)", "Pole Q", "Gain at the fitted f0 (dB)"]
 
+# Latest settling of the virtual grounds, as a percentage of p1
+SETTLING_LIMIT = 90.0
+RINGDOWN_STEP = "0.5"
+
 NOT_RUN = "not run"
 WIDTH = 100
 
@@ -346,6 +350,59 @@ def mismatch(records: Records) -> str:
                   for corner in corners])
 
 
+def settling(records: Records) -> str:
+    path = records.find(CORNERS_PAGE, "make settling", ", section Settling")
+    body = section(path.read_text(), "Settling") if path else []
+    try:
+        header, rows = markdown_table(body)
+    except RecordError as error:
+        raise RecordError(f"{CORNERS_PAGE}, section Settling: {error}") from None
+    if path and not rows:
+        records.lack(f"{CORNERS_PAGE}, section Settling", "make settling")
+    if not rows:
+        return f"The settling of large input steps is {NOT_RUN}."
+    if header[0] != "Step (V)" or header[-1] != "Result" or len(header) < 3:
+        raise RecordError(f"{CORNERS_PAGE}: settling table has columns {header}")
+    corners = header[1:-1]
+
+    # read the percentage of each cell and judge it again
+    steps = []
+    for row in rows:
+        step = number_of(row[0])
+        if step is None:
+            raise RecordError(f"{CORNERS_PAGE}: settling step {row[0]!r} is not a number")
+        values = [number_of(cell.split()[0]) if cell.split() else None for cell in row[1:-1]]
+        steps.append((row[0], step, values))
+    steps.sort(key=lambda entry: entry[1])
+
+    # take the largest step below the first that misses or has no value
+    largest = None
+    for text, _, values in steps:
+        if any(value is None or value > SETTLING_LIMIT for value in values):
+            break
+        largest = text
+    ringdown = next((values for text, _, values in steps if text == RINGDOWN_STEP), None)
+    if ringdown is None:
+        raise RecordError(f"{CORNERS_PAGE}: settling table has no {RINGDOWN_STEP} V step")
+
+    if largest is None:
+        sentence = (f"Not even the {steps[0][0]} V step settles by {SETTLING_LIMIT:g} % of p1 at every corner, "
+                    "so no step is rated.")
+    else:
+        sentence = (f"The largest input step that settles is {largest} V. For it and for every smaller step of the "
+                    f"sweep, both virtual grounds come within 1 mV of their end value by {SETTLING_LIMIT:g} % of p1 "
+                    "at every corner.")
+        if largest == steps[-1][0]:
+            sentence += " No larger step was run, because the sweep ends at the input range of the lowest supply."
+    if all(value is not None for value in ringdown):
+        worst = max(zip(ringdown, corners))
+        sentence += (f" After the {RINGDOWN_STEP} V step of the ring-down they settle by {worst[0]:.1f} % of p1 "
+                     f"at worst ({worst[1]}).")
+    lines = [[text, *[f"{value:.1f}" if value is not None else "no value" for value in values]]
+             for text, _, values in steps]
+    return sentence + "\n\n" + table(["Input step (V)", *[f"{corner} (% of p1)" for corner in corners]], lines)
+
+
 def budget_bounds(budget: str):
     text = re.sub(r"\s*\(.*\)$", "", budget)
     if text == "positive":
@@ -472,6 +529,7 @@ def build_page(root: Path, allow_missing: bool = False) -> str:
         "agnd_error": agnd_error(records),
         "characteristics": characteristics(records),
         "mismatch": mismatch(records),
+        "settling": settling(records),
         "crossings": crossings(records),
         "ringdown_figure": curve(records, f"{TYPICAL}/ringdown/tt/ringdown.dat", "make typical", "img/ringdown.png",
                                   "Ring-down after a 0.5 V input step at tt",

@@ -61,3 +61,62 @@ def test_garbled_values_fail_even_when_missing_is_allowed(tmp_path, values):
     with pytest.raises(RecordError, match="values.csv") as error:
         datasheet.build_page(project(tmp_path, values), allow_missing=True)
     assert not isinstance(error.value, datasheet.MissingRecord)
+
+
+SETTLING = """## Settling
+
+| Step (V) | tt | ss_cold | ff_hot | Result |
+|---|---|---|---|---|
+{rows}
+
+`make settling` wrote this table.
+"""
+
+
+def settling_page(tmp_path, rows):
+    root = project(tmp_path, (CASES / "datasheet_values.csv").read_text())
+    corners = root / "doc" / "corners.md"
+    # Drop the recorded section, so that only the one under test is read
+    kept = []
+    inside = False
+    for line in corners.read_text().splitlines():
+        if line.startswith("## "):
+            inside = line == "## Settling"
+        if not inside:
+            kept.append(line)
+    corners.write_text("\n".join(kept) + "\n\n" + SETTLING.format(rows="\n".join(rows)))
+    return datasheet.build_page(root, allow_missing=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_step_stops_at_the_first_miss_in_either_order(tmp_path, order):
+    rows = [
+        "| 0.5 | 42.9 (vg1, p1 1) | 50.7 (vg2, p1 3) | 45.8 (vg2, p1 5) | pass |",
+        "| 0.8 | 60.0 (vg1, p1 1) | 89.9 (vg2, p1 1) | 70.0 (vg1, p1 1) | pass |",
+        "| 1.1 | 70.0 (vg1, p1 1) | 90.4 (vg2, p1 1) | 80.0 (vg1, p1 1) | miss at ss_cold |",
+        "| 1.4 | 60.0 (vg1, p1 1) | 80.0 (vg2, p1 1) | 70.0 (vg1, p1 1) | pass |",
+    ]
+    page = settling_page(tmp_path, rows[::order])
+    text = " ".join(page.split())
+    print(text[text.index("The largest input step"):][:300], flush=True)
+    assert "The largest input step that settles is 0.8 V." in text
+    assert "they settle by 50.7 % of p1 at worst (ss_cold)" in text
+    assert "| 1.1 | 70.0 | 90.4 | 80.0 |" in page
+
+
+def test_missing_cell_ends_the_rated_steps(tmp_path):
+    rows = [
+        "| 0.5 | 42.9 (vg1, p1 1) | 50.7 (vg2, p1 3) | 45.8 (vg2, p1 5) | pass |",
+        "| 0.8 | 60.0 (vg1, p1 1) | no value | 70.0 (vg1, p1 1) | miss at ss_cold |",
+    ]
+    assert "The largest input step that settles is 0.5 V." in " ".join(settling_page(tmp_path, rows).split())
+
+
+@pytest.mark.parametrize("rows", [
+    ["| half | 42.9 (vg1, p1 1) | 50.7 (vg2, p1 3) | 45.8 (vg2, p1 5) | pass |"],
+    ["| 0.8 | 60.0 (vg1, p1 1) | 80.0 (vg2, p1 1) | 70.0 (vg1, p1 1) | pass |"],
+    ["| 0.5 | 42.9 (vg1, p1 1) | 50.7 (vg2, p1 3) | pass |"],
+])
+def test_garbled_settling_table_fails(tmp_path, rows):
+    with pytest.raises(RecordError, match="corners.md"):
+        settling_page(tmp_path, rows)

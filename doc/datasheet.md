@@ -164,6 +164,30 @@ frequency and must be at least 80 kHz for the settling of the fastest clock of c
 | OTA1, clocks held in p1 | 86.5 | 89.7 | 80.5 |
 | OTA2, clocks held in p1 | 92.4 | 96.8 | 85.8 |
 
+### Large input steps
+
+A large step at vin kicks both virtual grounds through Cg and Ci at the start of the next p1 and
+slews both OTAs, so the linear settling above does not cover it. The output of the first OTA jumps
+the wrong way at first, because the swing of its first stage couples through the Miller capacitor,
+and the sink of its second stage then pulls it back at the falling slew rate given under sbq_ota.
+The settling bench steps vin through 1 kOhm from vagnd - step/2 to vagnd + step/2 and finds, for
+every p1 after the step, when both virtual grounds come within 1 mV of their value at the end of the
+phase. The table gives the latest of these times as a percentage of p1 at 8 kHz, which must not
+exceed 90 %. It is taken from doc/corners.md (`make settling`), on the schematic.
+
+The largest input step that settles is 1.6 V. For it and for every smaller step of the sweep, both
+virtual grounds come within 1 mV of their end value by 90 % of p1 at every corner. No larger step
+was run, because the sweep ends at the input range of the lowest supply. After the 0.5 V step of the
+ring-down they settle by 40.8 % of p1 at worst (tt).
+
+| Input step (V) | tt (% of p1) | ss_cold (% of p1) | ff_hot (% of p1) |
+|---|---|---|---|
+| 0.5 | 40.8 | 18.1 | 34.9 |
+| 0.8 | 40.5 | 44.4 | 35.6 |
+| 1.1 | 42.5 | 45.4 | 36.2 |
+| 1.4 | 44.0 | 46.8 | 38.6 |
+| 1.6 | 45.2 | 50.7 | 45.8 |
+
 ## Model
 
 model/sbq_biquad.sv is a real-number model of the charge equations above, run in Icarus. At the
@@ -254,6 +278,18 @@ scripts/gmid_tables.py builds, and tests/test_ota_sizes.py holds the cell to the
 | Sink and cascode above saturation, output at agnd - 0.4 V (mV) | positive | 47, 185 | 19, 153 | 83, 216 | ota_swing |
 | Supply current (uA) | at most 10 at tt | 9.73 | 10.54 | 8.98 | ota_ac |
 | Tail drain-source voltage above saturation (mV) | at least 30 at ss_cold | 286 | 165 | 410 | ota_ac |
+| Slew rate in its integrator, output rising (V/us) | stated | 0.122 | 0.124 | 0.129 | ota_slew |
+| Slew rate in its integrator, output falling (V/us) | stated | 0.053 | 0.054 | 0.051 | ota_slew |
+
+The slew rates are those of OTA1 in sbq_int1 with its clocks held in p1, so CA closes the loop, CC
+and Cg sit on the virtual ground, and CD loads the output. A step of 5 V on the far plate of Cg (the
+held input, which only that MIM capacitor sees) asks for more than the rated swing, so the pair
+stays fully steered, with the virtual ground at least 0.26 V from agnd while the output crosses
+the measured range. The slope is taken from agnd +- 0.08 V to agnd +- 0.32 V, 20 % to 80 % of the
+rated swing of 0.4 V on the side to which the output moves. The rising edge is set by the tail
+current into the Miller capacitor (6.3 uA into 52.1 pF). The falling edge is set by the 3.4 uA
+sink against the Miller capacitor and the load, and it starts after the wrong-way jump.
+
 
 The loop crossover of each OTA in p1 (beta GBW) is under Stability. It falls to 64 to 77 kHz at the
 105 C, 1.62 V crossings (doc/corners.md).
