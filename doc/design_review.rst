@@ -211,7 +211,8 @@ clock at 16 kHz, and the noise estimate's kT/C part was recomputed from the char
      - The slew rates of the OTA in its integrator are block figures of the datasheet, and the
        datasheet states the largest input step for which both virtual grounds settle within 1 mV
        by 90% of p1 at 8 kHz. The bound at 16 kHz is 90% of p1, judged with the second channel.
-     - SLEW_COVER
+     - ota_slew block bench at tt, ss_cold and ff_hot (0.12 and 0.05 V/us); ``make settling``,
+       recorded in doc/corners.md (every step up to 1.6 V settles by 51% of p1)
    * - make test takes about 100 CPU minutes, and CI may run on a machine of two cores within 120
        minutes. The extracted channel and the second channel's benches would take it near 200.
      - serious
