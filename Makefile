@@ -88,13 +88,8 @@ response: setup
 	python3 scripts/response_plot.py $(RESPONSE_RUN) build/response_$(RESPONSE_CORNER).png
 
 # tones on the transistors at three corners beside the model and H(z), for the datasheet's plot
-RESPONSE_TONES = 200,500,1000,1633,2500,3000,3500,3900
-
 response_transistors: setup
-	rm -rf build/signoff/response_transistors
-	SBQ_RESPONSE_HZ=$(RESPONSE_TONES) signoff sim $(CONFIG) response --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
-	    --out build/signoff/response_transistors
-	python3 scripts/response_plot.py build/signoff/response_transistors doc/img/response.png
+	python3 scripts/corners_report.py response_transistors
 
 # f0 and Q of every view whose configuration exists, each drawn view built first
 ringdown: setup

@@ -2,6 +2,7 @@
 """Crossings and mismatch sweeps for doc/corners.md."""
 
 import argparse
+import os
 import re
 import shlex
 import subprocess
@@ -36,6 +37,13 @@ RINGDOWNS = [
     ("ss_hot", "ss_cold", ["--at", "temp=105"]),
     ("ff_cold", "ff_hot", ["--at", "temp=-40"]),
 ]
+
+# Tones on the transistors beside the model and H(z)
+RESPONSE_CORNERS = ["tt", "ss_cold", "ff_hot"]
+RESPONSE_TONES = "200,500,1000,1633,2500,3000,3500,3900"
+RESPONSE_RUN = "build/signoff/response_transistors"
+RESPONSE_PNG = "doc/img/response.png"
+RESPONSE_GAP_HZ = 3000
 
 SPEC_F0 = (1616.67, 1649.33)
 SPEC_Q = (14.4, 17.6)
@@ -536,6 +544,93 @@ def sections(text):
     return {name: lines + [""] if lines[-1] else lines for name, lines in found.items()}
 
 
+def run_response(reuse):
+    build = ROOT / "build" / "corners"
+    build.mkdir(parents=True, exist_ok=True)
+
+    # play every tone at the three corners, one corner a job, and time the whole call
+    command = ["signoff", "sim", CONFIG, "response", "--corner", ",".join(RESPONSE_CORNERS), "--samples", "0",
+               "-j", str(JOBS), "--out", RESPONSE_RUN]
+    log = build / "response.log"
+    began = time.monotonic()
+    print(f"corners: response: SBQ_RESPONSE_HZ={RESPONSE_TONES}", flush=True)
+    if reuse:
+        output, failed = finish(None, "response", log)
+    else:
+        process = subprocess.Popen(command, cwd=ROOT, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                   env=dict(os.environ, SBQ_RESPONSE_HZ=RESPONSE_TONES))
+        output, failed = finish(process, "response", log)
+    wall = time.monotonic() - began
+    wall_file = build / "response.seconds"
+    if reuse and wall_file.is_file():
+        wall = float(wall_file.read_text())
+    else:
+        wall_file.write_text(f"{wall:.0f}\n")
+
+    # read each corner's tones
+    tones = {}
+    for corner in RESPONSE_CORNERS:
+        record = ROOT / RESPONSE_RUN / "spec" / "response" / corner / "response_tones.dat"
+        try:
+            rows = [[float(field) for field in line.split()] for line in record.read_text().splitlines()[1:]]
+        except (OSError, ValueError) as error:
+            print(f"corners: response: {corner}: {error}", flush=True)
+            failed = True
+            continue
+        tones[corner] = {round(row[0]): row[1:] for row in rows if len(row) == 4}
+    frequencies = [int(text) for text in RESPONSE_TONES.split(",")]
+
+    # tabulate transistors, model and H(z) at each tone and corner
+    header = "| Tone (Hz) | " + " | ".join(f"{corner}: schematic, model, H(z)" for corner in RESPONSE_CORNERS) + " |"
+    rows = [header, "|---|" + "---|" * len(RESPONSE_CORNERS)]
+    worst = {}
+    for frequency in frequencies:
+        cells = []
+        for corner in RESPONSE_CORNERS:
+            values = tones.get(corner, {}).get(frequency)
+            if values is None:
+                cells.append("no value")
+                failed = True
+                continue
+            cells.append(", ".join(f"{value:.2f}" for value in values))
+            gap = abs(values[0] - values[1])
+            worst[corner] = max(worst.get(corner, 0.0), gap) if frequency <= RESPONSE_GAP_HZ else worst.get(corner, 0.0)
+        rows.append(f"| {frequency} | " + " | ".join(cells) + " |")
+
+    # draw the plot from the same records
+    plot = subprocess.run([sys.executable, "scripts/response_plot.py", RESPONSE_RUN, RESPONSE_PNG], cwd=ROOT,
+                          text=True, capture_output=True)
+    print(plot.stdout + plot.stderr, end="", flush=True)
+    failed = failed or plot.returncode != 0
+
+    gaps = ", ".join(f"{worst[corner]:.3f} dB at {corner}" for corner in RESPONSE_CORNERS if corner in worst)
+    lines = [
+        "## Response towards fs/2",
+        "",
+        "The response bench plays a 50 mV tone through 1 kOhm into the schematic channel after its own",
+        "24-period ring-down, fits the sampled vout with the free response at the fitted poles, and runs the",
+        "same tone through the real-number model with its input lag at the same corner. H(z) is the",
+        "specification's numerator over the denominator of the poles fitted to the transistors. Each cell",
+        "gives the schematic, the model and H(z) in dB.",
+        "",
+        *rows,
+        "",
+        *textwrap.wrap(f"Up to {RESPONSE_GAP_HZ} Hz the schematic stays within {gaps} of the model. Towards fs/2"
+                       " both depart from H(z) by the same input lag, several dB at 3.9 kHz, where the zero at"
+                       " z = -1 makes the magnitude steep. doc/img/response.png draws the same records with the"
+                       f" model's curve. The whole call took {wall:.0f} s of wall time with {JOBS} corners side by"
+                       " side.", 100),
+        "",
+        "`make response_transistors` wrote this table with this command:",
+        "",
+        *command_block([f"SBQ_RESPONSE_HZ={RESPONSE_TONES} {shlex.join(command)}"]),
+        "",
+    ]
+    if failed:
+        lines[-1:-1] = ["A run or a record failed, so some cells have no value. The log is in build/corners.", ""]
+    return lines, bool(failed)
+
+
 def write(name, lines):
     kept = sections(DOC.read_text()) if DOC.is_file() else {}
     kept[name] = lines
@@ -544,6 +639,8 @@ def write(name, lines):
         "Mismatch": ["## Mismatch", "", "Not run yet. `make mismatch` writes this section.", ""],
         "Noise check": ["## Noise check", "", "Not run yet. `make noise_check` writes this section.", ""],
         "Settling": ["## Settling", "", "Not run yet. `make settling` writes this section.", ""],
+        "Response towards fs/2": ["## Response towards fs/2", "",
+                                  "Not run yet. `make response_transistors` writes this section.", ""],
     }
     page = [
         FIRST_LINE,
@@ -556,7 +653,7 @@ def write(name, lines):
         "budget or limit, and it stays on this page until the circuit is fixed and the sweep is run again.",
         "",
     ]
-    for title in ("Crossings", "Mismatch", "Noise check", "Settling"):
+    for title in ("Crossings", "Mismatch", "Noise check", "Settling", "Response towards fs/2"):
         page += kept.get(title, placeholder[title])
     DOC.write_text("\n".join(page).rstrip("\n") + "\n")
     print(f"corners: wrote {DOC.relative_to(ROOT)}", flush=True)
@@ -564,7 +661,7 @@ def write(name, lines):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("sweep", choices=["crossings", "mismatch", "noise_check", "settling"])
+    parser.add_argument("sweep", choices=["crossings", "mismatch", "noise_check", "settling", "response_transistors"])
     parser.add_argument("--reuse", action="store_true",
                         help="write the page from the logs in build/corners of the last run, without simulating")
     arguments = parser.parse_args()
@@ -577,6 +674,9 @@ def main():
     elif arguments.sweep == "settling":
         lines, failed = run_settling(arguments.reuse)
         write("Settling", lines)
+    elif arguments.sweep == "response_transistors":
+        lines, failed = run_response(arguments.reuse)
+        write("Response towards fs/2", lines)
     else:
         lines, failed = run_noise_check(arguments.reuse)
         write("Noise check", lines)

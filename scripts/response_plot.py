@@ -52,7 +52,7 @@ def model_plot(record_path: Path, png: str) -> int:
 def transistor_plot(folders, png: str) -> int:
     """Tones on the transistors at each corner beside the model's curve and H(z)."""
     figure, (magnitude, error) = plt.subplots(2, 1, figsize=(6.4, 5.0), dpi=100, sharex=True,
-                                              gridspec_kw={"height_ratios": [3, 2]})
+                                              gridspec_kw={"height_ratios": [3, 1.5]})
     for index, folder in enumerate(folders):
         corner = folder.name
         colour = f"C{index}"
@@ -61,6 +61,7 @@ def transistor_plot(folders, png: str) -> int:
             curve = read_wrdata(folder / "response_model.dat")
             frequency = vector(tones, "frequency")
             transistors = vector(tones, "transistors_db")
+            at_tones = vector(tones, "model_db")
             rebuilt = vector(tones, "rebuilt_db")
             curve_frequency = vector(curve, "frequency")
             model = vector(curve, "model_db")
@@ -72,14 +73,16 @@ def transistor_plot(folders, png: str) -> int:
             magnitude.plot(curve_frequency, curve_rebuilt, "k--", linewidth=0.8, label=f"H(z), poles fitted at {corner}")
         magnitude.plot(curve_frequency, model, "-", color=colour, linewidth=0.8, label=f"model, {corner}")
         magnitude.plot(frequency, transistors, "o", color=colour, markersize=4, label=f"schematic, {corner}")
-        error.plot(curve_frequency, model - curve_rebuilt, "-", color=colour, linewidth=0.8)
-        error.plot(frequency, transistors - rebuilt, "o", color=colour, markersize=4)
+        error.plot(frequency, transistors - at_tones, "o-", color=colour, markersize=4, linewidth=0.6,
+                   label=corner)
         print(f"response: {corner}: {frequency.size} tones, transistors - H(z) up to"
-              f" {np.max(np.abs(transistors - rebuilt)):.2f} dB")
+              f" {np.max(np.abs(transistors - rebuilt)):.2f} dB, transistors - model up to"
+              f" {np.max(np.abs(transistors - at_tones)):.3f} dB")
     magnitude.set_ylabel("magnitude (dB)")
     magnitude.set_title("50 mV tones through 1 kOhm, sampled vout: transistors, model and H(z)", fontsize=8)
     magnitude.legend(fontsize=6, ncol=2)
-    error.set_ylabel("against H(z) (dB)")
+    error.set_ylabel("schematic - model (dB)")
+    error.legend(fontsize=6)
     error.set_xlabel("frequency (Hz)")
     for axis in (magnitude, error):
         axis.grid(alpha=0.3)

@@ -177,3 +177,33 @@ points. The whole call took 640 s of wall time with 2 runs side by side.
 ```
 signoff sim benches/blocks/blocks.toml settling --corner tt,ss_cold,ff_hot --samples 0 --at step=0.5,0.8,1.1,1.4,1.6 -j 2 --out build/signoff/settling
 ```
+
+## Response towards fs/2
+
+The response bench plays a 50 mV tone through 1 kOhm into the schematic channel after its own
+24-period ring-down, fits the sampled vout with the free response at the fitted poles, and runs the
+same tone through the real-number model with its input lag at the same corner. H(z) is the
+specification's numerator over the denominator of the poles fitted to the transistors. Each cell
+gives the schematic, the model and H(z) in dB.
+
+| Tone (Hz) | tt: schematic, model, H(z) | ss_cold: schematic, model, H(z) | ff_hot: schematic, model, H(z) |
+|---|---|---|---|
+| 200 | -31.06, -31.06, -31.00 | -31.05, -31.05, -31.01 | -31.07, -31.07, -31.00 |
+| 500 | -22.46, -22.46, -22.41 | -22.45, -22.45, -22.41 | -22.47, -22.47, -22.41 |
+| 1000 | -13.52, -13.52, -13.50 | -13.51, -13.51, -13.51 | -13.53, -13.52, -13.50 |
+| 1633 | 10.09, 10.09, 10.02 | 10.09, 10.09, 10.01 | 10.08, 10.08, 10.02 |
+| 2500 | -14.80, -14.79, -15.11 | -14.77, -14.79, -15.11 | -14.79, -14.78, -15.12 |
+| 3000 | -20.24, -20.22, -20.87 | -20.19, -20.22, -20.87 | -20.21, -20.18, -20.87 |
+| 3500 | -26.40, -26.37, -27.92 | -26.30, -26.39, -27.92 | -26.32, -26.28, -27.92 |
+| 3900 | -35.77, -35.72, -42.19 | -35.47, -35.80, -42.19 | -35.48, -35.40, -42.20 |
+
+Up to 3000 Hz the schematic stays within 0.021 dB at tt, 0.031 dB at ss_cold, 0.026 dB at ff_hot of
+the model. Towards fs/2 both depart from H(z) by the same input lag, several dB at 3.9 kHz, where
+the zero at z = -1 makes the magnitude steep. doc/img/response.png draws the same records with the
+model's curve. The whole call took 743 s of wall time with 3 corners side by side.
+
+`make response_transistors` wrote this table with this command:
+
+```
+SBQ_RESPONSE_HZ=200,500,1000,1633,2500,3000,3500,3900 signoff sim signoff/shiftlessbiquad.toml response --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/signoff/response_transistors
+```
