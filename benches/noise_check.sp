@@ -1,4 +1,4 @@
-sbq noise check: the second integrator with a random source at its OTA input
+sbq noise check: one integrator with a random source at its OTA input
 
 * timing: 125 us period, p1 in the first half
 .param period=125u
@@ -31,23 +31,28 @@ vp2eb p2eb 0 pulse({vdd} 0 {period/2+p2e_on} {edge} {edge} {period/2+p2e_off-p2e
 vrs rs 0 pwl(0 {vdd} {release+rs_off} {vdd} {release+rs_off+edge} 0)
 vrsb rsb 0 pwl(0 0 {release+rs_off} 0 {release+rs_off+edge} {vdd})
 
-* integrator with v1 and the held input on agnd, loaded as in the filter
-.include sbq_int2_noise.spice
-xdut agnd agnd vout agnd p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vbn vbnc vdd 0 sbq_int2_noise
-cload vout 0 2p
+* integrator with the held input on agnd, its other input on the servo and its own output loaded
+* The output is the third port of either cell. Its load is CD of sbq_int2 for v1, which it drives
+* in p1, and the bench load of the filter for vout. A servo of zero leaves the other input on agnd.
+.param load=2p
+.param servo=0
+.include noisy_integrator.spice
+eservo servo agnd out agnd {-servo}
+xdut agnd servo out agnd p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vbn vbnc vdd 0 noisy_integrator
+cload out 0 {load}
 
 * The random source draws from the seed that the corner header sets. A later .options seed
 * would be ignored, because ngspice keeps the first.
 
 * Only the values at multiples of the print step are kept, so the record holds four points a period.
 .options interp
-.save v(xdut.vg) v(xdut.ota_plus) v(vout) v(agnd) v(p1e) v(p2e)
+.save v(xdut.vg) v(xdut.ota_plus) v(out) v(agnd) v(p1e) v(p2e)
 .tran {period/4} {stop} 0 {step}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata noise_check.dat v(xdut.vg) v(xdut.ota_plus) v(vout) v(agnd) v(p1e) v(p2e)
+wrdata noise_check.dat v(xdut.vg) v(xdut.ota_plus) v(out) v(agnd) v(p1e) v(p2e)
 .endc
 .end
