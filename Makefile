@@ -7,6 +7,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CORNER ?= tt
+CELL ?=
 ALLOW_MISSING ?=
 VDD ?=
 TEMP ?=
@@ -93,9 +94,14 @@ ringdown: setup
 corners: setup
 	signoff sim $(CONFIG) ringdown tone stability power startup --corner tt,ss_cold,ff_hot --samples 0
 
-# sweeps and the time-domain noise check for doc/corners.md
-crossings mismatch noise_check: setup
+# sweeps for doc/corners.md
+crossings mismatch: setup
 	python3 scripts/corners_report.py $@
+
+# time-domain noise check, both integrators at tt, ss_cold and ff_hot into doc/corners.md
+# A CORNER or CELL given on the command line runs that part alone and leaves the page as it is.
+noise_check: setup
+	python3 scripts/corners_report.py noise_check $(if $(filter file,$(origin CORNER)),,--corner $(call corner_of,$(CORNER))) $(if $(CELL),--cell $(CELL))
 
 stability power startup: setup
 	signoff sim $(CONFIG) $@ --corner $(call corner_of,$(CORNER)) $(at)

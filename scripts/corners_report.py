@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Crossings and mismatch sweeps for doc/corners.md."""
+"""Crossings, mismatch and noise check for doc/corners.md."""
 
 import argparse
 import re
@@ -97,23 +97,36 @@ MISMATCH_FIGURES = [
     ("startup", "settle_cycles", "Start-up (periods)", None, 8, "at most 8"),
 ]
 
-# Time-domain check of the noise estimate, on the block benches at tt
-NOISE_CORNER = "tt"
+# Time-domain check of the noise estimate, on the block benches
+NOISE_CORNERS = ["tt", "ss_cold", "ff_hot"]
+NOISE_BENCHES = {"sbq_int1": "noise_check_int1", "sbq_int2": "noise_check_int2"}
+NOISE_OTAS = {"sbq_int1": ("OTA1", "v1"), "sbq_int2": ("OTA2", "vout")}
+NOISE_JOBS = 2
 NOISE_FIGURES = [
     ("density_nv", "OTA input noise at 100 kHz, from .noise (nV/rtHz)"),
-    ("closed_loop_khz", "Closed-loop bandwidth of OTA2 in p1, feedback factor times unity-gain frequency (kHz)"),
+    ("offset_mv", "OTA offset, from the servo of the same deck (mV)"),
+    ("feedback", "Feedback factor of the OTA in p1"),
+    ("kept", "Share of the output that the servo leaves each period"),
+    ("closed_loop_khz", "Closed-loop bandwidth, feedback factor times unity-gain frequency (kHz)"),
     ("source_uvrms", "Held source, rms set from the density (uV)"),
     ("source_measured_uvrms", "Held source, rms of its values at the samples (uV)"),
     ("seed", "Seed of the run, set by signoff"),
     ("samples", "Samples, one at the end of each p1"),
     ("measured_uvrms", "Virtual ground, measured (uV rms)"),
     ("estimate_uvrms", "Virtual ground, estimate for the held source (uV rms)"),
-    ("variance_ratio", "Virtual ground, measured over estimated variance"),
     ("white_estimate_uvrms", "Virtual ground, estimate for an ideal white source (uV rms)"),
-    ("output_measured_uvrms", "OTA2 output, measured (uV rms)"),
-    ("output_estimate_uvrms", "OTA2 output, estimate through the charge equation of sbq_int2 (uV rms)"),
-    ("output_variance_ratio", "OTA2 output, measured over estimated variance"),
+    ("variance_ratio", "Virtual ground, measured over estimated variance"),
+    ("standard_error", "Virtual ground, relative standard error of the variance"),
+    ("output_measured_uvrms", "Output steps, measured (uV rms)"),
+    ("output_estimate_uvrms", "Output steps, estimate through the charge equation (uV rms)"),
+    ("output_variance_ratio", "Output steps, measured over estimated variance"),
+    ("output_standard_error", "Output steps, relative standard error of the variance"),
+    ("output_mean_mv", "Output, mean of the samples less agnd (mV)"),
     ("tran_s", "Transient run (s)"),
+]
+NOISE_RATIOS = [
+    ("variance_ratio", "standard_error", "virtual ground"),
+    ("output_variance_ratio", "output_standard_error", "output steps"),
 ]
 
 LINE = re.compile(r"^(?P<bench>\S+) (?P<where>.+?)(?P<mismatch> mismatch)?: (?P<body>.*)$")
@@ -343,79 +356,134 @@ def run_mismatch(reuse):
     return lines, bool(failed)
 
 
-def run_noise_check(reuse):
+def run_noise_check(reuse, corners, cells):
     build = ROOT / "build" / "corners"
     build.mkdir(parents=True, exist_ok=True)
+    whole = corners == NOISE_CORNERS and cells == list(NOISE_BENCHES)
+    name = "noise_check" if whole else "_".join(["noise_check", *cells, *corners])
 
-    # run the bench on one thread and time the whole call
-    command = ["signoff", "sim", BLOCKS, "noise_check", "--corner", NOISE_CORNER, "--samples", "0", "-j", "1",
-               "--out", "build/signoff/noise_check"]
-    log = build / "noise_check.log"
+    # run every bench at every corner, two runs at a time on one thread each, and time the whole call
+    benches = [NOISE_BENCHES[cell] for cell in cells]
+    runs = len(benches) * len(corners)
+    command = ["signoff", "sim", BLOCKS, *benches, "--corner", ",".join(corners), "--samples", "0",
+               "-j", str(min(NOISE_JOBS, runs)), "--out", f"build/signoff/{name}"]
+    log = build / f"{name}.log"
     began = time.monotonic()
     output, failed = finish(start(command, "noise check", log, reuse), "noise check", log)
     wall = time.monotonic() - began
-    wall_file = build / "noise_check.seconds"
+    wall_file = build / f"{name}.seconds"
     if reuse and wall_file.is_file():
         wall = float(wall_file.read_text())
     else:
         wall_file.write_text(f"{wall:.0f}\n")
-    values = parse(output, {"noise_check"}).get(("noise_check", NOISE_CORNER), {})
-    failed = failed or not values
+    results = parse(output, set(benches))
 
-    # judge both ratios against three standard errors of a variance from the samples
-    verdicts = []
-    for ratio, error, what in (("variance_ratio", "standard_error", "virtual ground"),
-                               ("output_variance_ratio", "output_standard_error", "OTA2 output")):
-        if ratio not in values or error not in values:
-            verdicts.append(f"The {what} has no ratio, because the run failed.")
-            continue
-        band = 3 * values[error]
-        agrees = abs(values[ratio] - 1) <= band
-        verdicts.append(f"The {what} ratio of {fmt(values[ratio])} lies {'within' if agrees else 'outside'}"
-                        f" three standard errors ({100 * band:.0f} %) of one, so the time domain"
-                        f" {'agrees with' if agrees else 'misses'} the estimate there.")
-        print(f"corners: noise check {what}: ratio {fmt(values[ratio])}, band {100 * band:.0f} %"
-              f" ({'agrees' if agrees else 'miss'})", flush=True)
+    # judge both ratios of every run against three standard errors of a variance from the samples
+    rows = []
+    misses = []
+    lost = []
+    for cell in cells:
+        ota, node = NOISE_OTAS[cell]
+        for corner in corners:
+            values = results.get((NOISE_BENCHES[cell], corner), {})
+            for ratio, error, what in NOISE_RATIOS:
+                signal = f"{ota} virtual ground" if what == "virtual ground" else f"steps of {node}"
+                if ratio not in values or error not in values:
+                    lost.append(f"{cell} at {corner} ({signal})")
+                    rows.append(f"| {cell} | {corner} | {signal} | no value | no value | failed |")
+                    print(f"corners: noise check {cell} {corner} {signal}: no value", flush=True)
+                    continue
+                band = 3 * values[error]
+                agrees = abs(values[ratio] - 1) <= band
+                verdict = "within" if agrees else "outside"
+                if not agrees:
+                    misses.append(f"{cell} at {corner}, {signal}: {values[ratio]:.3f} against"
+                                  f" {1 - band:.3f} to {1 + band:.3f}")
+                rows.append(f"| {cell} | {corner} | {signal} | {values[ratio]:.3f} | {1 - band:.3f} to"
+                            f" {1 + band:.3f} | {verdict} |")
+                print(f"corners: noise check {cell} {corner} {signal}: ratio {values[ratio]:.3f},"
+                      f" band {1 - band:.3f} to {1 + band:.3f} ({verdict})", flush=True)
+    failed = failed or bool(lost)
+    print(f"corners: noise check took {wall:.0f} s of wall time", flush=True)
 
     # write the section
-    rows = [f"| {label} | {fmt(values.get(name))} |" for name, label in NOISE_FIGURES]
+    columns = [(cell, corner) for cell in cells for corner in corners]
+    figures = []
+    for figure, label in NOISE_FIGURES:
+        cells_text = [fmt(results.get((NOISE_BENCHES[cell], corner), {}).get(figure)) for cell, corner in columns]
+        figures.append(f"| {label} | " + " | ".join(cells_text) + " |")
     lines = [
         "## Noise check",
         "",
         "The noise estimate takes each OTA's input density from .noise, passes it through a one-pole closed",
         "loop of bandwidth beta GBW and samples it once a period. This check repeats that in the time domain",
-        "on sbq_int2 at tt, with its OTA, switches and capacitors from the cells and the bias from sbq_bias.",
-        "A Gaussian source (ngspice trrandom, on the fixed seed of the run) is placed in series with the",
-        "OTA's + input. Each of its values is held for 0.5 us, so its density is flat to within 1 % up to",
-        "the closed-loop bandwidth, and it is sized so that this density equals the OTA's .noise density at",
-        "100 kHz from the deck of the noise bench. v1 and the held input stay on agnd while the clocks run.",
-        "After 150 periods of settling from reset, the virtual ground and the OTA2 output are sampled at the",
-        "end of each p1.",
+        "on each integrator at tt, ss_cold and ff_hot, with its OTA, switches and capacitors from the cells",
+        "and the bias from sbq_bias. A Gaussian source (ngspice trrandom, on the fixed seed of the run) is",
+        "placed in series with the OTA's + input. Each of its values is held for 0.5 us, so its density is",
+        "flat to within 2 % up to the closed-loop bandwidth, and it is sized so that this density equals the",
+        "OTA's .noise density at 100 kHz from the deck of the noise bench at the same corner. The held input",
+        "vh stays on agnd, and so does v1 at the input of sbq_int2. v1 is loaded with 8 pF, about CD, which",
+        "it drives in p1, and vout with the 2 pF bench load. After 150 periods of settling from reset, the",
+        "virtual ground and the output are sampled at the end of each p1.",
+        "",
+        "sbq_int1 has no DC path of its own outside the filter, so the OTA's offset would ramp v1 by CC/CA",
+        "times the offset each period (about 2 mV at tt) into a rail. Its vout input is therefore driven",
+        "with -v1/24 from an ideal source, which holds v1 about 24 times the offset away from agnd. The",
+        "servo takes c/24 of v1 back each period, and the charge equation below carries that share.",
         "",
         "The variance of the virtual-ground samples, less their mean, is compared with the estimate's",
         "per-sample variance for the same held source: sample_variance of the noise module above fs/2, with",
-        "the same feedback factor and unity-gain frequency, plus the in-band density below fs/2. The output",
-        "samples are compared with that variance passed through the charge equation of sbq_int2 alone, which",
-        "carries each sample into vout with a gain of 1/beta. The held source loses part of the far tail that",
-        "a one-pole loop passes, so the estimate for an ideal white source is given as well.",
+        "the feedback factor of that OTA in p1 and its unity-gain frequency, plus the in-band density below",
+        "fs/2. The output is compared by its steps from one sample to the next, because the level wanders",
+        "slowly and its variance from 1000 samples is far less certain. The estimate for the steps passes",
+        "the virtual-ground variance through the charge equation of the integrator alone. For a sample a at",
+        "the virtual ground it reads as follows, with s = 1/24 the servo gain:",
         "",
-        "| Figure | Value |",
-        "|---|---|",
+        "- sbq_int1: v1[n] = (1 - s c) (v1[n-1] - (1 + g + p1) a[n-1]) + a[n] / beta1",
+        "- sbq_int2: (1 + f) vout[n] = vout[n-1] - (1 + i + p2) a[n-1] + a[n] / beta2",
+        "",
+        "The servo also passes the virtual ground's value at the end of p2 into v1, with a weight of",
+        "s c (1 + g + p1), about 0.06. That term adds well under 1 % to the variance of the steps and is",
+        "left out.",
+        "",
+        "Each ratio is the measured variance over the estimate. Its band is one plus or minus three relative",
+        "standard errors of a variance from the samples, for samples that are white at the virtual ground and",
+        "pass through the charge equation at the output. Note that the runs share one seed, so they draw",
+        "the same sequence and are not independent of each other.",
+        "",
+        "| Cell | Corner | Signal | Measured over estimated variance | Band | Result |",
+        "|---|---|---|---|---|---|",
         *rows,
         "",
-        *textwrap.wrap(" ".join(verdicts), 100),
+    ]
+    if misses:
+        lines += ["These ratios lie outside their band, so the time domain misses the estimate there:", "",
+                  *[f"- {miss}" for miss in misses], ""]
+    elif not lost:
+        lines += ["Every ratio lies within its band.", ""]
+    if lost:
+        lines += ["These runs failed and have no ratio. The log is in build/corners.", "",
+                  *[f"- {run}" for run in lost], ""]
+    lines += [
+        "The held source loses part of the far tail that a one-pole loop passes, so the estimate for an ideal",
+        "white source is given as well.",
         "",
-        "The time step is capped at the 0.5 us hold time of the source, under a third of the closed-loop time",
-        "constant, because every new value of the source is a breakpoint anyway. The phase lines come from",
-        "ideal sources with the edge delays that sbq_clkgen shows at tt, which a short run of the generator",
-        f"measures first. The whole call took {wall:.0f} s of wall time on one thread.",
+        "| Figure | " + " | ".join(f"{cell} {corner}" for cell, corner in columns) + " |",
+        "|---|" + "---|" * len(columns),
+        *figures,
+        "",
+        "The time step is capped at the 0.5 us hold time of the source, under half of the closed-loop time",
+        "constant at every corner, because every new value of the source is a breakpoint anyway. The phase",
+        "lines come from ideal sources with the edge delays that sbq_clkgen shows at the corner with the",
+        "gates of sbq_int2 on its lines, which a short run of the generator measures first.",
+        "",
+        f"`make noise_check` wrote this section with this command, which took {wall:.0f} s of wall time with",
+        f"{min(NOISE_JOBS, runs)} runs at a time on one thread each:",
+        "",
+        *command_block([shlex.join(command)]),
         "",
     ]
-    if failed and not values:
-        lines += ["The simulation failed, so the figures have no value. The log is in build/corners.", ""]
-    lines += ["`make noise_check` wrote this section with this command:", "", *command_block([shlex.join(command)]),
-              ""]
-    return lines, bool(failed)
+    return lines, bool(failed), whole
 
 
 def sections(text):
@@ -461,7 +529,11 @@ def main():
     parser.add_argument("sweep", choices=["crossings", "mismatch", "noise_check"])
     parser.add_argument("--reuse", action="store_true",
                         help="write the page from the logs in build/corners of the last run, without simulating")
+    parser.add_argument("--corner", choices=NOISE_CORNERS, help="noise check at this corner only")
+    parser.add_argument("--cell", choices=list(NOISE_BENCHES), help="noise check on this integrator only")
     arguments = parser.parse_args()
+    if arguments.sweep != "noise_check" and (arguments.corner or arguments.cell):
+        parser.error("--corner and --cell choose a run of the noise check only")
     if arguments.sweep == "crossings":
         lines, failed = run_crossings(arguments.reuse)
         write("Crossings", lines)
@@ -469,8 +541,15 @@ def main():
         lines, failed = run_mismatch(arguments.reuse)
         write("Mismatch", lines)
     else:
-        lines, failed = run_noise_check(arguments.reuse)
-        write("Noise check", lines)
+        corners = [arguments.corner] if arguments.corner else NOISE_CORNERS
+        cells = [arguments.cell] if arguments.cell else list(NOISE_BENCHES)
+        lines, failed, whole = run_noise_check(arguments.reuse, corners, cells)
+
+        # Only the whole check writes the page, so that one run never replaces the table of six.
+        if whole:
+            write("Noise check", lines)
+        else:
+            print(f"corners: {DOC.relative_to(ROOT)} left as it was, because it holds the whole check", flush=True)
     return 1 if failed else 0
 
 
