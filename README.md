@@ -56,14 +56,33 @@ ff_hot (ff, 1.98 V, 105 C, low R and C).
 | Model magnitude against H(z), 200 Hz to 3 kHz (dB, stretch) | at most 0.5 | model and schematic | 0.004 | 0.009 | 0.008 | model |
 | Output noise, 0 to 4 kHz (uV rms, stretch, estimate) | at most 300 | schematic | 248.9 | 195.2 | 296.3 | noise |
 
-The noise estimate splits as follows in the same run (each part in uV rms, added in power):
+The noise estimate splits as follows in the same run (each part in uV rms, added in power). The
+time-domain check of `make noise_check` sets each OTA's sampled noise beside the estimate and gives
+the measured over the estimated variance, at the virtual ground and for the steps of the
+integrator's output from one sample to the next (doc/corners.md has the method and every figure).
+The last two rows scale each OTA part in power by the ratio of its own integrator and add the parts
+again.
 
-| Part | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| kT/C of the switched capacitors and the held input | 174.4 | 144.7 | 208.6 |
-| OTA1 | 141.3 | 104.1 | 167.5 |
-| OTA2 | 107.5 | 79.4 | 127.4 |
-| Total | 248.9 | 195.2 | 296.3 |
+| Part | tt | ss_cold | ff_hot | Command |
+|---|---|---|---|---|
+| kT/C of the switched capacitors and the held input | 174.4 | 144.7 | 208.6 | noise bench, `signoff run signoff/shiftlessbiquad.toml` |
+| OTA1 | 141.3 | 104.1 | 167.5 | same |
+| OTA2 | 107.5 | 79.4 | 127.4 | same |
+| Total, the estimate | 248.9 | 195.2 | 296.3 | same |
+| Margin of the estimate under 300 uV | 51.1 | 104.8 | 3.7 | same |
+| Ratio of OTA1, virtual ground and steps of v1 | 1.008, 1.015 | 0.970, 0.901 | 1.052, 1.156 | `make noise_check` |
+| Ratio of OTA2, virtual ground and steps of vout | 1.069, 1.090 | 0.997, 0.969 | 1.087, 1.198 | `make noise_check` |
+| Total with the OTA parts scaled by the virtual-ground ratios | 250.8 | 194.3 | 301.1 | both rows above |
+| Total with the OTA parts scaled by the step ratios | 251.5 | 191.9 | 308.8 | both rows above |
+
+At ff_hot the estimate meets the 300 uV stretch row with 3.7 uV of margin, which the check does not
+confirm. With the OTA parts scaled by the measured ratios the total is 301.1 uV (virtual-ground
+ratios) or 308.8 uV (step ratios), so 300 uV no longer holds at ff_hot with either. Both step ratios
+at ff_hot also lie outside their band of three standard errors (0.846 to 1.154), while every
+virtual-ground ratio lies inside its band (0.866 to 1.134). At tt and ss_cold the scaled totals keep
+at least 48 uV of margin. The check's source is flat at the OTA's density at 100 kHz, so scaling the
+whole OTA part, flicker included, by its ratio is an approximation. The sign-off row judges the
+estimate and still passes.
 
 Two rows of the project's own hold the headroom of the OTA's cascoded sink, with the output at
 agnd - 0.4 V, at -40 C and at 105 C at each corner. The least margin is 19 mV for the sink
@@ -102,9 +121,9 @@ capped at 0.5 us) takes 119 s of CPU time on one thread for sbq_int1 and 122 s f
 .ci/run, from a clean clone with an empty HOME, took 833 s of wall time: the layout build, pytest
 and the three sign-off runs side by side with their planted faults.
 
-`make noise_check` repeats the estimate's sampling of the OTA noise in the time domain on sbq_int2
-at tt. Over 1000 samples the variance at the virtual ground is 1.07 times the estimate's for the
-same source (12.10 against 11.70 uV rms).
+`make noise_check` repeats the estimate's sampling of the OTA noise in the time domain on both
+integrators at tt, ss_cold and ff_hot, two runs at a time. The whole call took 838 s of wall time
+on this machine, and its ratios are in the noise table above.
 
 The curves and block figures are in the [datasheet](doc/datasheet.md), and the block figures at
 the crossings of the ranges, the filter figures over mismatch at every corner and the noise check
@@ -147,7 +166,7 @@ On a fresh machine these two commands do all of the set-up:
 | `make corners` | every transient bench at tt, ss_cold and ff_hot |
 | `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges, into doc/corners.md |
 | `make mismatch` | the ring-down, tone and start-up over 10 fixed-seed mismatch samples at each corner, into doc/corners.md |
-| `make noise_check` | the sampled noise of OTA2 in sbq_int2 in the time domain against the noise estimate at tt, into doc/corners.md (about 4 minutes) |
+| `make noise_check` | the sampled OTA noise of sbq_int1 and sbq_int2 in the time domain against the noise estimate at tt, ss_cold and ff_hot, into doc/corners.md (about 14 minutes). `make noise_check CORNER=ss_cold CELL=sbq_int1` runs one of the six and prints its ratios without writing the page. |
 | `make stability CORNER=ff` | the four OTA phase margins at one corner |
 | `make gds` | draws sbq_int1 and sbq_int2 into build/gds and writes the schematics that LVS reads into build/lvs |
 | `make layout` | `make gds`, then signoff/sbq_int1.toml and signoff/sbq_int2.toml side by side (DRC, LVS, extraction, ring-down) |

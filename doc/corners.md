@@ -98,49 +98,94 @@ signoff sim signoff/shiftlessbiquad.toml ringdown tone startup --corner tt,ss_co
 
 The noise estimate takes each OTA's input density from .noise, passes it through a one-pole closed
 loop of bandwidth beta GBW and samples it once a period. This check repeats that in the time domain
-on sbq_int2 at tt, with its OTA, switches and capacitors from the cells and the bias from sbq_bias.
-A Gaussian source (ngspice trrandom, on the fixed seed of the run) is placed in series with the
-OTA's + input. Each of its values is held for 0.5 us, so its density is flat to within 1 % up to
-the closed-loop bandwidth, and it is sized so that this density equals the OTA's .noise density at
-100 kHz from the deck of the noise bench. v1 and the held input stay on agnd while the clocks run.
-After 150 periods of settling from reset, the virtual ground and the OTA2 output are sampled at the
-end of each p1.
+on each integrator at tt, ss_cold and ff_hot, with its OTA, switches and capacitors from the cells
+and the bias from sbq_bias. A Gaussian source (ngspice trrandom, on the fixed seed of the run) is
+placed in series with the OTA's + input. Each of its values is held for 0.5 us, so its density is
+flat to within 2 % up to the closed-loop bandwidth, and it is sized so that this density equals the
+OTA's .noise density at 100 kHz from the deck of the noise bench at the same corner. The held input
+vh stays on agnd, and so does v1 at the input of sbq_int2. v1 is loaded with 8 pF, about CD, which
+it drives in p1, and vout with the 2 pF bench load. After 150 periods of settling from reset, the
+virtual ground and the output are sampled at the end of each p1.
+
+sbq_int1 has no DC path of its own outside the filter, so the OTA's offset would ramp v1 by CC/CA
+times the offset each period (about 2 mV at tt) into a rail. Its vout input is therefore driven
+with -v1/24 from an ideal source, which holds v1 about 24 times the offset away from agnd. The
+servo takes c/24 of v1 back each period, and the charge equation below carries that share.
 
 The variance of the virtual-ground samples, less their mean, is compared with the estimate's
 per-sample variance for the same held source: sample_variance of the noise module above fs/2, with
-the same feedback factor and unity-gain frequency, plus the in-band density below fs/2. The output
-samples are compared with that variance passed through the charge equation of sbq_int2 alone, which
-carries each sample into vout with a gain of 1/beta. The held source loses part of the far tail that
-a one-pole loop passes, so the estimate for an ideal white source is given as well.
+the feedback factor of that OTA in p1 and its unity-gain frequency, plus the in-band density below
+fs/2. The output is compared by its steps from one sample to the next, because the level wanders
+slowly and its variance from 1000 samples is far less certain. The estimate for the steps passes
+the virtual-ground variance through the charge equation of the integrator alone. For a sample a at
+the virtual ground it reads as follows, with s = 1/24 the servo gain:
 
-| Figure | Value |
-|---|---|
-| OTA input noise at 100 kHz, from .noise (nV/rtHz) | 32.196 |
-| Closed-loop bandwidth of OTA2 in p1, feedback factor times unity-gain frequency (kHz) | 92.4 |
-| Held source, rms set from the density (uV) | 32.196 |
-| Held source, rms of its values at the samples (uV) | 31.634 |
-| Seed of the run, set by signoff | 1 |
-| Samples, one at the end of each p1 | 1000 |
-| Virtual ground, measured (uV rms) | 12.095 |
-| Virtual ground, estimate for the held source (uV rms) | 11.7 |
-| Virtual ground, measured over estimated variance | 1.0686 |
-| Virtual ground, estimate for an ideal white source (uV rms) | 12.263 |
-| OTA2 output, measured (uV rms) | 43.692 |
-| OTA2 output, estimate through the charge equation of sbq_int2 (uV rms) | 41.725 |
-| OTA2 output, measured over estimated variance | 1.0965 |
-| Transient run (s) | 210.4 |
+- sbq_int1: v1[n] = (1 - s c) (v1[n-1] - (1 + g + p1) a[n-1]) + a[n] / beta1
+- sbq_int2: (1 + f) vout[n] = vout[n-1] - (1 + i + p2) a[n-1] + a[n] / beta2
 
-The virtual ground ratio of 1.0686 lies within three standard errors (13 %) of one, so the time
-domain agrees with the estimate there. The OTA2 output ratio of 1.0965 lies within three standard
-errors (39 %) of one, so the time domain agrees with the estimate there.
+The servo also passes the virtual ground's value at the end of p2 into v1, with a weight of
+s c (1 + g + p1), about 0.06. That term adds well under 1 % to the variance of the steps and is
+left out.
 
-The time step is capped at the 0.5 us hold time of the source, under a third of the closed-loop time
-constant, because every new value of the source is a breakpoint anyway. The phase lines come from
-ideal sources with the edge delays that sbq_clkgen shows at tt, which a short run of the generator
-measures first. The whole call took 215 s of wall time on one thread.
+Each ratio is the measured variance over the estimate. Its band is one plus or minus three relative
+standard errors of a variance from the samples, for samples that are white at the virtual ground and
+pass through the charge equation at the output. Note that the runs share one seed, so they draw
+the same sequence and are not independent of each other.
 
-`make noise_check` wrote this section with this command:
+| Cell | Corner | Signal | Measured over estimated variance | Band | Result |
+|---|---|---|---|---|---|
+| sbq_int1 | tt | OTA1 virtual ground | 1.008 | 0.866 to 1.134 | within |
+| sbq_int1 | tt | steps of v1 | 1.015 | 0.846 to 1.154 | within |
+| sbq_int1 | ss_cold | OTA1 virtual ground | 0.970 | 0.866 to 1.134 | within |
+| sbq_int1 | ss_cold | steps of v1 | 0.901 | 0.846 to 1.154 | within |
+| sbq_int1 | ff_hot | OTA1 virtual ground | 1.052 | 0.866 to 1.134 | within |
+| sbq_int1 | ff_hot | steps of v1 | 1.156 | 0.846 to 1.154 | outside |
+| sbq_int2 | tt | OTA2 virtual ground | 1.069 | 0.866 to 1.134 | within |
+| sbq_int2 | tt | steps of vout | 1.090 | 0.846 to 1.154 | within |
+| sbq_int2 | ss_cold | OTA2 virtual ground | 0.997 | 0.866 to 1.134 | within |
+| sbq_int2 | ss_cold | steps of vout | 0.969 | 0.846 to 1.154 | within |
+| sbq_int2 | ff_hot | OTA2 virtual ground | 1.087 | 0.866 to 1.134 | within |
+| sbq_int2 | ff_hot | steps of vout | 1.198 | 0.846 to 1.154 | outside |
+
+These ratios lie outside their band, so the time domain misses the estimate there:
+
+- sbq_int1 at ff_hot, steps of v1: 1.156 against 0.846 to 1.154
+- sbq_int2 at ff_hot, steps of vout: 1.198 against 0.846 to 1.154
+
+The held source loses part of the far tail that a one-pole loop passes, so the estimate for an ideal
+white source is given as well.
+
+| Figure | sbq_int1 tt | sbq_int1 ss_cold | sbq_int1 ff_hot | sbq_int2 tt | sbq_int2 ss_cold | sbq_int2 ff_hot |
+|---|---|---|---|---|---|---|
+| OTA input noise at 100 kHz, from .noise (nV/rtHz) | 32.196 | 24.632 | 40.708 | 32.196 | 24.632 | 40.708 |
+| OTA offset, from the servo of the same deck (mV) | 1.615 | 2.321 | 1.706 | 1.615 | 2.321 | 1.706 |
+| Feedback factor of the OTA in p1 | 0.4156 | 0.4155 | 0.4157 | 0.4054 | 0.4054 | 0.4054 |
+| Share of the output that the servo leaves each period | 0.9503 | 0.9502 | 0.9503 | 1 | 1 | 1 |
+| Closed-loop bandwidth, feedback factor times unity-gain frequency (kHz) | 94.73 | 142.44 | 87.93 | 92.4 | 138.97 | 85.76 |
+| Held source, rms set from the density (uV) | 32.196 | 24.632 | 40.708 | 32.196 | 24.632 | 40.708 |
+| Held source, rms of its values at the samples (uV) | 31.245 | 24.02 | 39.438 | 31.634 | 24.314 | 39.932 |
+| Seed of the run, set by signoff | 1 | 1 | 1 | 1 | 1 | 1 |
+| Samples, one at the end of each p1 | 1000 | 1000 | 1000 | 1000 | 1000 | 1000 |
+| Virtual ground, measured (uV rms) | 11.882 | 10.679 | 14.831 | 12.095 | 10.71 | 14.907 |
+| Virtual ground, estimate for the held source (uV rms) | 11.833 | 10.844 | 14.464 | 11.7 | 10.729 | 14.3 |
+| Virtual ground, estimate for an ideal white source (uV rms) | 12.416 | 11.646 | 15.125 | 12.263 | 11.503 | 14.938 |
+| Virtual ground, measured over estimated variance | 1.0084 | 0.9699 | 1.0515 | 1.0687 | 0.9966 | 1.0868 |
+| Virtual ground, relative standard error of the variance | 0.0447 | 0.0447 | 0.0447 | 0.0447 | 0.0447 | 0.0447 |
+| Output steps, measured (uV rms) | 32.509 | 28.072 | 42.405 | 31.673 | 27.379 | 40.57 |
+| Output steps, estimate through the charge equation (uV rms) | 32.274 | 29.58 | 39.446 | 30.331 | 27.813 | 37.07 |
+| Output steps, measured over estimated variance | 1.0146 | 0.9006 | 1.1557 | 1.0904 | 0.9691 | 1.1977 |
+| Output steps, relative standard error of the variance | 0.0513 | 0.0513 | 0.0513 | 0.0512 | 0.0512 | 0.0512 |
+| Output, mean of the samples less agnd (mV) | 38.992 | 55.786 | 46.407 | 25.961 | 37.27 | 30.413 |
+| Transient run (s) | 285 | 273.1 | 235 | 268.9 | 256.5 | 262.4 |
+
+The time step is capped at the 0.5 us hold time of the source, under half of the closed-loop time
+constant at every corner, because every new value of the source is a breakpoint anyway. The phase
+lines come from ideal sources with the edge delays that sbq_clkgen shows at the corner with the
+gates of sbq_int2 on its lines, which a short run of the generator measures first.
+
+`make noise_check` wrote this section with this command, which took 838 s of wall time with
+2 runs at a time on one thread each:
 
 ```
-signoff sim benches/blocks/blocks.toml noise_check --corner tt --samples 0 -j 1 --out build/signoff/noise_check
+signoff sim benches/blocks/blocks.toml noise_check_int1 noise_check_int2 --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/noise_check
 ```

@@ -226,7 +226,7 @@ noise bench of `signoff run signoff/shiftlessbiquad.toml`, on the schematic.
 The estimate meets the stretch row of 300 uV rms at every corner. kT/C gives most of it at ss_cold
 and tt, and at ff_hot kT/C and the two OTAs' sampled wideband noise are about equal. The design
 notes give the trials that set the OTA. `make noise_check` compares the estimate's sampling with a
-time-domain run of one integrator, and doc/corners.md records both.
+time-domain run of each integrator at every corner, and doc/corners.md records both.
 
 ## Blocks
 
