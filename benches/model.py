@@ -1,6 +1,5 @@
 """Real-number model against the transistors."""
 
-import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -12,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sbq.bench import FS, PERIOD, ringdown_samples  # noqa: E402
 from sbq.figures import error_pct  # noqa: E402
 from sbq.fit import RecordError, fit_ringdown, fit_tone  # noqa: E402
-from sbq.model import (Amplifier, ModelParameters, capacitor_areas, capacitor_ratios, mim_constants,  # noqa: E402
-                       read_ota_record, rebuilt_response, run_model)
+from sbq.model import (Amplifier, ModelParameters, capacitor_areas, capacitor_ratios, input_capacitance,  # noqa: E402
+                       mim_constants, read_ota_record, rebuilt_response, run_model, with_ota_input)
 from sbq.ngspice import ROOT, bench_deck, log_figures, run  # noqa: E402
 from sbq.record import read_wrdata  # noqa: E402
 
@@ -42,9 +41,6 @@ BENCH_LOAD = 2e-12
 NOMINAL_DW = 0.15
 NOMINAL_CAPACITANCE = 2e-15
 
-# Frequency at which the OTA's input capacitance is read, near the closed-loop bandwidth in p1
-INPUT_HZ = 1e5
-
 
 def amplifiers(folder: Path, header: str, netlist: str):
     """Capacitor ratios and OTA parameters at this corner."""
@@ -69,11 +65,10 @@ def amplifiers(folder: Path, header: str, netlist: str):
     ota2 = read_ota_record(folder / "ota2.dat", "gain2_db")
 
     # Add the OTA's input capacitance to each virtual ground, because CD samples v1 before OTA1 has recovered it
-    input_farad = abs(measured["c_input"]) / (2 * np.pi * INPUT_HZ)
-    capacitors = capacitor_ratios(text, dw, per_area)
+    input_farad = input_capacitance(measured["c_input"])
     areas, _ = capacitor_areas(text, dw)
-    capacitors = dataclasses.replace(capacitors, p1=capacitors.p1 + input_farad / (per_area * areas["ca"]),
-                                     p2=capacitors.p2 + input_farad / (per_area * areas["cb"]))
+    capacitors = with_ota_input(capacitor_ratios(text, dw, per_area), input_farad, per_area * areas["ca"],
+                                per_area * areas["cb"])
     print(f"model: MIM dw {dw * 1e3:.1f} nm, {per_area * 1e15:.4f} fF/um2; p1 loads {load1 * 1e12:.2f} pF (OTA1),"
           f" {load2 * 1e12:.2f} pF (OTA2); OTA input {input_farad * 1e12:.3f} pF", flush=True)
     return capacitors, ota1, ota2

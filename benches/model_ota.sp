@@ -19,8 +19,11 @@ rservo2 out2 inn2 1g
 cservo2 inn2 agnd 1
 cload2 out2 0 10p
 
-* input capacitance of OTA1's - input: the servo holds the operating point, vprobe drives the input
-xota3 agnd inn3 out3 vbn vbnc vdd 0 sbq_ota
+* input capacitance of the - input, on a copy with its own bias cell: the servo holds the operating point
+* and vprobe drives the input
+ibias3 vdd ibias3 1u
+xbias3 ibias3 vbn3 vbnc3 vdd 0 sbq_bias
+xota3 agnd inn3 out3 vbn3 vbnc3 vdd 0 sbq_ota
 rservo3 out3 servo3 1g
 cservo3 servo3 agnd 1
 vprobe inn3 servo3 dc 0 ac 1

@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sbq.bench import FS  # noqa: E402
 from sbq.fit import RecordError  # noqa: E402
-from sbq.model import capacitor_areas, capacitor_ratios, mim_constants  # noqa: E402
+from sbq.model import (capacitor_areas, capacitor_ratios, input_capacitance, mim_constants,  # noqa: E402
+                       with_ota_input)
 from sbq.ngspice import ROOT, bench_deck, log_figures, run_sparse  # noqa: E402
 from sbq.noise import (Charges, feedback_factors, output_noise, read_input_noise, resistor_ratio,  # noqa: E402
                        sample_variance, wire_load)
@@ -52,7 +53,7 @@ def main() -> int:
         # measure the OTA's input noise, its unity-gain frequency and the MIM units
         print("noise: OTA open-loop AC and .noise", flush=True)
         log = run_sparse(bench_deck(OTA_DECK, header, netlist, {}), folder, "noise_ota")
-        values = log_figures(log, ["gbw_hz", "gain_db", "c_small", "c_large", "vout_op"])
+        values = log_figures(log, ["gbw_hz", "gain_db", "c_small", "c_large", "c_input", "vout_op"])
         if abs(values["vout_op"] - agnd) > SERVO_LIMIT:
             raise RecordError(f"OTA output at {values['vout_op']:.4f} V, the servo did not hold it at {agnd} V")
         ota = read_input_noise(folder / "ota_noise.dat")
@@ -65,14 +66,18 @@ def main() -> int:
         # find the capacitor ratios and values at this corner
         dw, per_area = mim_constants(values["c_small"], values["c_large"], SMALL_UM, LARGE_UM)
         text = Path(netlist).read_text()
-        capacitors = capacitor_ratios(text, dw, per_area)
         areas, _ = capacitor_areas(text, dw)
         farad = {name: area * per_area for name, area in areas.items()}
+
+        # Count the OTA's input capacitance at each virtual ground, because it lowers the feedback factor
+        input_farad = input_capacitance(values["c_input"])
+        capacitors = with_ota_input(capacitor_ratios(text, dw, per_area), input_farad, farad["ca"], farad["cb"])
         held = farad["cg"] + farad["ci"] + wire_load(BIQUAD.read_text(), "sbq_biquad", "vh")
         charges = Charges(farad["ca"], farad["cb"], farad["cc"], farad["cd"], farad["cf"], held)
         b1, b2 = feedback_factors(capacitors)
         print(f"noise: MIM dw {dw * 1e3:.1f} nm, {per_area * 1e15:.4f} fF/um2; CA {charges.ca * 1e12:.3f} pF,"
-              f" CB {charges.cb * 1e12:.3f} pF, vh holds {held * 1e12:.3f} pF", flush=True)
+              f" CB {charges.cb * 1e12:.3f} pF, vh holds {held * 1e12:.3f} pF, OTA input {input_farad * 1e12:.3f} pF",
+              flush=True)
         print(f"noise: c {capacitors.c:.5f}, g {capacitors.g:.5f}, d {capacitors.d:.5f}, f {capacitors.f:.5f},"
               f" i {capacitors.i:.5f}, feedback {b1:.4f} (OTA1) and {b2:.4f} (OTA2)", flush=True)
         for name, feedback in (("OTA1", b1), ("OTA2", b2)):

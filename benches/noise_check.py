@@ -13,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from sbq.bench import FS, PERIOD  # noqa: E402
 from sbq.fit import RecordError  # noqa: E402
-from sbq.model import Capacitors, capacitor_ratios, mim_constants  # noqa: E402
+from sbq.model import (Capacitors, capacitor_areas, capacitor_ratios, input_capacitance, mim_constants,  # noqa: E402
+                       with_ota_input)
 from sbq.ngspice import ROOT, bench_deck, log_figures, run, run_sparse  # noqa: E402
 from sbq.noise import OtaNoise, feedback_factors, read_input_noise, sample_variance  # noqa: E402
 from sbq.record import read_wrdata, vector  # noqa: E402
@@ -160,12 +161,15 @@ def main() -> int:
         # measure the OTA's input noise and unity-gain frequency as the estimate does
         print(f"{label}: OTA open-loop AC and .noise", flush=True)
         log = run_sparse(bench_deck(OTA_DECK, header, netlist, {}), folder, "noise_ota")
-        values = log_figures(log, ["gbw_hz", "gain_db", "c_small", "c_large", "vout_op"])
+        values = log_figures(log, ["gbw_hz", "gain_db", "c_small", "c_large", "c_input", "vout_op"])
         offset = values["vout_op"] - float(os.environ["SIGNOFF_VAGND"])
         ota = read_input_noise(folder / "ota_noise.dat")
         density = float(np.sqrt(ota.on([SIZING_HZ]))[0])
         dw, per_area = mim_constants(values["c_small"], values["c_large"], SMALL_UM, LARGE_UM)
-        capacitors = capacitor_ratios(Path(netlist).read_text(), dw, per_area)
+        text = Path(netlist).read_text()
+        areas, _ = capacitor_areas(text, dw)
+        capacitors = with_ota_input(capacitor_ratios(text, dw, per_area), input_capacitance(values["c_input"]),
+                                    per_area * areas["ca"], per_area * areas["cb"])
         feedback, leak, kept, carried = charge_equation(cell, capacitors, servo)
         corner = feedback * values["gbw_hz"]
         print(f"{label}: OTA input noise {density * 1e9:.2f} nV/rtHz at {SIZING_HZ / 1e3:g} kHz,"

@@ -3,7 +3,7 @@
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass, asdict
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +25,9 @@ NUMERATOR_GAIN = 0.1219
 
 # Longest Icarus run before it counts as hung
 RUN_LIMIT = 600
+
+# Frequency at which the open-loop decks probe the OTA's input capacitance, near the closed-loop bandwidth in p1
+INPUT_HZ = 1e5
 
 
 @dataclass(frozen=True)
@@ -149,6 +152,21 @@ def capacitor_ratios(netlist: str, dw_um: float, farad_per_um2: float) -> Capaci
         p1=(loads["ca"] + loads["cc"] + loads["cg"]) / (farad_per_um2 * ca),
         p2=(loads["cb"] + loads["cd"] + loads["cf"] + loads["ci"]) / (farad_per_um2 * cb),
     )
+
+
+def with_ota_input(capacitors: Capacitors, input_farad: float, ca_farad: float, cb_farad: float) -> Capacitors:
+    """Ratios with the OTA's input capacitance added to the fixed load at each virtual ground."""
+    if not input_farad >= 0 or not ca_farad > 0 or not cb_farad > 0:
+        raise RecordError(f"OTA input {input_farad:g} F against CA {ca_farad:g} F and CB {cb_farad:g} F is not physical")
+    return replace(capacitors, p1=capacitors.p1 + input_farad / ca_farad,
+                   p2=capacitors.p2 + input_farad / cb_farad)
+
+
+def input_capacitance(current: float, frequency: float = INPUT_HZ) -> float:
+    """Capacitance from the imaginary part of the AC current that a 1 V probe drives into the OTA's - input."""
+    if not np.isfinite(current) or current == 0:
+        raise RecordError(f"OTA input probe current {current!r} gives no capacitance")
+    return abs(current) / (2 * np.pi * frequency)
 
 
 def mim_constants(c_small: float, c_large: float, small_um: float, large_um: float) -> tuple:
