@@ -2,10 +2,12 @@
 # Corners and mismatch
 
 shiftlessbiquad is signed off at tt, ss_cold and ff_hot. This page gives the block figures at the
-crossings of the supply and temperature ranges that those corners leave out, and the spread of the
-filter figures over mismatch at each corner, and a check of the noise estimate in the time domain.
-Every value comes from the schematic netlists with the kit's models. A miss is a figure outside its
-budget or limit, and it stays on this page until the circuit is fixed and the sweep is run again.
+crossings of the supply and temperature ranges that those corners leave out, the spread of the
+filter figures over mismatch at each corner, a check of the noise estimate in the time domain, the
+settling of both virtual grounds after large input steps, and tones towards fs/2 on the transistors
+beside the model. Every value comes from the schematic netlists with the kit's models. A miss is a
+figure outside its budget or limit, and it stays on this page until the circuit is fixed and the
+sweep is run again.
 
 ## Crossings
 
@@ -132,25 +134,36 @@ standard errors of a variance from the samples, for samples that are white at th
 pass through the charge equation at the output. Note that the runs share one seed, so they draw
 the same sequence and are not independent of each other.
 
+The feedback factors count the OTA's input capacitance at the virtual ground (1.16 pF at tt), as the
+noise estimate does, because an OTA's own noise sits behind its input pins. The check's source sits
+in front of the + pin, so the part of that capacitance that lies between the two gates moves with
+the source and is not loaded by it. That raises the true feedback factor of the check's circuit over
+the estimate's, so the virtual ground reads high and the output steps read low against the
+estimate, most at ss_cold. Before the input capacitance was counted, the same runs gave
+virtual-ground ratios of 0.97 to 1.09 and step ratios of 0.90 to 1.20, the two at ff_hot outside
+their band.
+
 | Cell | Corner | Signal | Measured over estimated variance | Band | Result |
 |---|---|---|---|---|---|
-| sbq_int1 | tt | OTA1 virtual ground | 1.008 | 0.866 to 1.134 | within |
-| sbq_int1 | tt | steps of v1 | 1.015 | 0.846 to 1.154 | within |
-| sbq_int1 | ss_cold | OTA1 virtual ground | 0.970 | 0.866 to 1.134 | within |
-| sbq_int1 | ss_cold | steps of v1 | 0.901 | 0.846 to 1.154 | within |
-| sbq_int1 | ff_hot | OTA1 virtual ground | 1.052 | 0.866 to 1.134 | within |
-| sbq_int1 | ff_hot | steps of v1 | 1.156 | 0.846 to 1.154 | outside |
-| sbq_int2 | tt | OTA2 virtual ground | 1.069 | 0.866 to 1.134 | within |
-| sbq_int2 | tt | steps of vout | 1.090 | 0.846 to 1.154 | within |
-| sbq_int2 | ss_cold | OTA2 virtual ground | 0.997 | 0.866 to 1.134 | within |
-| sbq_int2 | ss_cold | steps of vout | 0.969 | 0.846 to 1.154 | within |
-| sbq_int2 | ff_hot | OTA2 virtual ground | 1.087 | 0.866 to 1.134 | within |
-| sbq_int2 | ff_hot | steps of vout | 1.198 | 0.846 to 1.154 | outside |
+| sbq_int1 | tt | OTA1 virtual ground | 1.075 | 0.866 to 1.134 | within |
+| sbq_int1 | tt | steps of v1 | 0.915 | 0.845 to 1.155 | within |
+| sbq_int1 | ss_cold | OTA1 virtual ground | 1.054 | 0.866 to 1.134 | within |
+| sbq_int1 | ss_cold | steps of v1 | 0.779 | 0.844 to 1.156 | outside |
+| sbq_int1 | ff_hot | OTA1 virtual ground | 1.125 | 0.866 to 1.134 | within |
+| sbq_int1 | ff_hot | steps of v1 | 1.037 | 0.845 to 1.155 | within |
+| sbq_int2 | tt | OTA2 virtual ground | 1.138 | 0.866 to 1.134 | outside |
+| sbq_int2 | tt | steps of vout | 0.982 | 0.845 to 1.155 | within |
+| sbq_int2 | ss_cold | OTA2 virtual ground | 1.082 | 0.866 to 1.134 | within |
+| sbq_int2 | ss_cold | steps of vout | 0.838 | 0.844 to 1.156 | outside |
+| sbq_int2 | ff_hot | OTA2 virtual ground | 1.161 | 0.866 to 1.134 | outside |
+| sbq_int2 | ff_hot | steps of vout | 1.074 | 0.845 to 1.155 | within |
 
 These ratios lie outside their band, so the time domain misses the estimate there:
 
-- sbq_int1 at ff_hot, steps of v1: 1.156 against 0.846 to 1.154
-- sbq_int2 at ff_hot, steps of vout: 1.198 against 0.846 to 1.154
+- sbq_int1 at ss_cold, steps of v1: 0.779 against 0.844 to 1.156
+- sbq_int2 at tt, OTA2 virtual ground: 1.138 against 0.866 to 1.134
+- sbq_int2 at ss_cold, steps of vout: 0.838 against 0.844 to 1.156
+- sbq_int2 at ff_hot, OTA2 virtual ground: 1.161 against 0.866 to 1.134
 
 The held source loses part of the far tail that a one-pole loop passes, so the estimate for an ideal
 white source is given as well.
@@ -159,31 +172,31 @@ white source is given as well.
 |---|---|---|---|---|---|---|
 | OTA input noise at 100 kHz, from .noise (nV/rtHz) | 32.196 | 24.632 | 40.708 | 32.196 | 24.632 | 40.708 |
 | OTA offset, from the servo of the same deck (mV) | 1.615 | 2.321 | 1.706 | 1.615 | 2.321 | 1.706 |
-| Feedback factor of the OTA in p1 | 0.4156 | 0.4155 | 0.4157 | 0.4054 | 0.4054 | 0.4054 |
+| Feedback factor of the OTA in p1 | 0.3873 | 0.3774 | 0.386 | 0.3784 | 0.369 | 0.3771 |
 | Share of the output that the servo leaves each period | 0.9503 | 0.9502 | 0.9503 | 1 | 1 | 1 |
-| Closed-loop bandwidth, feedback factor times unity-gain frequency (kHz) | 94.73 | 142.44 | 87.93 | 92.4 | 138.97 | 85.76 |
+| Closed-loop bandwidth, feedback factor times unity-gain frequency (kHz) | 88.27 | 129.38 | 81.65 | 86.25 | 126.5 | 79.78 |
 | Held source, rms set from the density (uV) | 32.196 | 24.632 | 40.708 | 32.196 | 24.632 | 40.708 |
 | Held source, rms of its values at the samples (uV) | 31.245 | 24.02 | 39.438 | 31.634 | 24.314 | 39.932 |
 | Seed of the run, set by signoff | 1 | 1 | 1 | 1 | 1 | 1 |
 | Samples, one at the end of each p1 | 1000 | 1000 | 1000 | 1000 | 1000 | 1000 |
 | Virtual ground, measured (uV rms) | 11.882 | 10.679 | 14.831 | 12.095 | 10.71 | 14.907 |
-| Virtual ground, estimate for the held source (uV rms) | 11.833 | 10.844 | 14.464 | 11.7 | 10.729 | 14.3 |
-| Virtual ground, estimate for an ideal white source (uV rms) | 12.416 | 11.646 | 15.125 | 12.263 | 11.503 | 14.938 |
-| Virtual ground, measured over estimated variance | 1.0084 | 0.9699 | 1.0515 | 1.0687 | 0.9966 | 1.0868 |
+| Virtual ground, estimate for the held source (uV rms) | 11.459 | 10.4 | 13.981 | 11.339 | 10.299 | 13.833 |
+| Virtual ground, estimate for an ideal white source (uV rms) | 11.985 | 11.1 | 14.575 | 11.848 | 10.976 | 14.407 |
+| Virtual ground, measured over estimated variance | 1.0752 | 1.0543 | 1.1253 | 1.1378 | 1.0816 | 1.1613 |
 | Virtual ground, relative standard error of the variance | 0.0447 | 0.0447 | 0.0447 | 0.0447 | 0.0447 | 0.0447 |
 | Output steps, measured (uV rms) | 32.509 | 28.072 | 42.405 | 31.673 | 27.379 | 40.57 |
-| Output steps, estimate through the charge equation (uV rms) | 32.274 | 29.58 | 39.446 | 30.331 | 27.813 | 37.07 |
-| Output steps, measured over estimated variance | 1.0146 | 0.9006 | 1.1557 | 1.0904 | 0.9691 | 1.1977 |
-| Output steps, relative standard error of the variance | 0.0513 | 0.0513 | 0.0513 | 0.0512 | 0.0512 | 0.0512 |
+| Output steps, estimate through the charge equation (uV rms) | 33.985 | 31.797 | 41.635 | 31.957 | 29.918 | 39.15 |
+| Output steps, measured over estimated variance | 0.915 | 0.7794 | 1.0373 | 0.9823 | 0.8375 | 1.0739 |
+| Output steps, relative standard error of the variance | 0.0518 | 0.0519 | 0.0518 | 0.0517 | 0.0519 | 0.0517 |
 | Output, mean of the samples less agnd (mV) | 38.992 | 55.786 | 46.407 | 25.961 | 37.27 | 30.413 |
-| Transient run (s) | 285 | 273.1 | 235 | 268.9 | 256.5 | 262.4 |
+| Transient run (s) | 310.9 | 307.5 | 282.5 | 336.5 | 343.3 | 380.2 |
 
 The time step is capped at the 0.5 us hold time of the source, under half of the closed-loop time
 constant at every corner, because every new value of the source is a breakpoint anyway. The phase
 lines come from ideal sources with the edge delays that sbq_clkgen shows at the corner with the
 gates of sbq_int2 on its lines, which a short run of the generator measures first.
 
-`make noise_check` wrote this section with this command, which took 838 s of wall time with
+`make noise_check` wrote this section with this command, which took 1058 s of wall time with
 2 runs at a time on one thread each:
 
 ```
