@@ -66,23 +66,25 @@ again.
 | Part | tt | ss_cold | ff_hot | Command |
 |---|---|---|---|---|
 | kT/C of the switched capacitors and the held input | 174.4 | 144.7 | 208.6 | noise bench, `signoff run signoff/shiftlessbiquad.toml` |
-| OTA1 | 141.3 | 104.1 | 167.5 | same |
-| OTA2 | 107.5 | 79.4 | 127.4 | same |
-| Total, the estimate | 248.9 | 195.2 | 296.3 | same |
-| Margin of the estimate under 300 uV | 51.1 | 104.8 | 3.7 | same |
-| Ratio of OTA1, virtual ground and steps of v1 | 1.008, 1.015 | 0.970, 0.901 | 1.052, 1.156 | `make noise_check` |
-| Ratio of OTA2, virtual ground and steps of vout | 1.069, 1.090 | 0.997, 0.969 | 1.087, 1.198 | `make noise_check` |
-| Total with the OTA parts scaled by the virtual-ground ratios | 250.8 | 194.3 | 301.1 | both rows above |
-| Total with the OTA parts scaled by the step ratios | 251.5 | 191.9 | 308.8 | both rows above |
+| OTA1 | 144.7 | 109.1 | 171.8 | same |
+| OTA2 | 107.1 | 80.5 | 127.1 | same |
+| Total, the estimate | 250.7 | 198.3 | 298.6 | same |
+| Margin of the estimate under 300 uV | 49.3 | 101.7 | 1.4 | same |
+| Ratio of OTA1, virtual ground and steps of v1 | 1.075, 0.915 | 1.054, 0.779 | 1.125, 1.037 | `make noise_check` |
+| Ratio of OTA2, virtual ground and steps of vout | 1.138, 0.982 | 1.082, 0.838 | 1.161, 1.074 | `make noise_check` |
+| Total with the OTA parts scaled by the virtual-ground ratios | 256.9 | 201.3 | 309.0 | both rows above |
+| Total with the OTA parts scaled by the step ratios | 246.7 | 188.8 | 302.4 | both rows above |
 
-At ff_hot the estimate meets the 300 uV stretch row with 3.7 uV of margin, which the check does not
-confirm. With the OTA parts scaled by the measured ratios the total is 301.1 uV (virtual-ground
-ratios) or 308.8 uV (step ratios), so 300 uV no longer holds at ff_hot with either. Both step ratios
-at ff_hot also lie outside their band of three standard errors (0.846 to 1.154), while every
-virtual-ground ratio lies inside its band (0.866 to 1.134). At tt and ss_cold the scaled totals keep
-at least 48 uV of margin. The check's source is flat at the OTA's density at 100 kHz, so scaling the
-whole OTA part, flicker included, by its ratio is an approximation. The sign-off row judges the
-estimate and still passes.
+The estimate counts each OTA's input capacitance at its virtual ground (1.16 pF at tt), which
+lowers the feedback factor and raises the OTA parts by about 3 % against the first cut. At ff_hot
+it meets the 300 uV stretch row with 1.4 uV of margin, which the check does not confirm. With the
+OTA parts scaled by the measured ratios the total is 302.4 to 309.0 uV, so the margin at ff_hot is
+inside the check's spread, and signoff/pending lists it. At tt and ss_cold the scaled totals keep
+at least 43 uV of margin. Four of the twelve ratios lie outside their band of three standard errors.
+The check's source sits in front of the OTA's + pin, where part of the input capacitance moves with
+it, so its virtual-ground ratios read high and its step ratios low against the estimate, and it is
+flat at the OTA's density at 100 kHz, so scaling the whole OTA part, flicker included, by its ratio
+is an approximation. The sign-off row judges the estimate and passes.
 
 Two rows of the project's own hold the headroom of the OTA's cascoded sink, with the output at
 agnd - 0.4 V, at -40 C and at 105 C at each corner. The least margin is 19 mV for the sink
@@ -101,10 +103,35 @@ times the unity-gain frequency, is 86.5, 89.7 and 80.5 kHz at tt, ss_cold and ff
 bench). The datasheet and doc/corners.md give the block figures.
 
 The real-number model (model/sbq_biquad.sv, run in Icarus) applies the two charge equations once
-a period with each OTA's finite gain and single-pole settling. It reads its capacitor ratios from
-the netlist that signoff simulates and its OTA gain and unity-gain frequency from an AC run of
-sbq_ota at the same corner. `make response` sweeps it and draws
-[doc/img/response.png](doc/img/response.png) at tt.
+a period with each OTA's finite gain and single-pole settling. The input is not held in p1, so each
+OTA follows it with a virtual-ground error, its output's slope over gm1 / Cm, and CC, CD and CF open
+at the end of p1 with that error on their plates. The model carries the three terms that this
+leaves on vout, from the input's value and slope at the end of p1 (the design notes derive them).
+It reads its capacitor ratios from the netlist that signoff simulates, and its OTA gain, unity-gain
+frequency, gm1 / Cm and input capacitance from an AC run of sbq_ota at the same corner, with
+nothing fitted to the transistors.
+
+The transistors depart from H(z) towards fs/2 by the same lag, and the model follows them. The
+response bench plays a 50 mV tone at 3 kHz on both at each corner, and a row of the project's own
+holds them within 0.1 dB. The stretch row on the model's magnitude is therefore missed, by the
+0.66 dB that the transistors themselves show at 3 kHz, and the design notes record the attempts to
+bring it back. `make response_transistors` plays eight tones from 200 Hz to 3.9 kHz at tt, ss_cold
+and ff_hot and draws them with the model's curve in
+[doc/img/response.png](doc/img/response.png). Up to 3 kHz the schematic stays within 0.031 dB of
+the model at every corner (doc/corners.md).
+
+| Tone (Hz) | Schematic at tt (dB) | Model at tt (dB) | H(z) at tt (dB) |
+|---|---|---|---|
+| 1633 | 10.09 | 10.09 | 10.02 |
+| 2500 | -14.80 | -14.79 | -15.11 |
+| 3000 | -20.24 | -20.22 | -20.87 |
+| 3500 | -26.40 | -26.37 | -27.92 |
+| 3900 | -35.77 | -35.72 | -42.19 |
+
+The OTA slews at 0.12 V/us rising and 0.05 V/us falling in its integrator at every corner (ota_slew
+block bench). After an input step, both virtual grounds come within 1 mV of their end-of-phase value
+by 51 % of p1 at 8 kHz, at every corner, for every step up to 1.6 V, which takes vin within 10 mV of
+the rails at 1.62 V (`make settling`, doc/corners.md).
 
 | Drawn cell | Size (um) | Area (um2) | Layout |
 |---|---|---|---|
@@ -172,8 +199,9 @@ On a fresh machine these two commands do all of the set-up:
 | `make gds` | draws sbq_int1 and sbq_int2 into build/gds and writes the schematics that LVS reads into build/lvs |
 | `make layout` | `make gds`, then signoff/sbq_int1.toml and signoff/sbq_int2.toml side by side (DRC, LVS, extraction, ring-down) |
 | `make png` | the layout pictures doc/img/sbq_int1_layout.png and doc/img/sbq_int2_layout.png |
-| `make response CORNER=ff` | the model bench at one corner and the model's magnitude against H(z), in doc/img/response.png at tt and in build/response_CORNER.png elsewhere |
-| `make datasheet` | doc/datasheet.md from doc/datasheet.md.in and the records of the last runs (`make typical`, the three sign-off runs, `make response`); `ALLOW_MISSING=1` writes "not run" for a missing record |
+| `make response CORNER=ff` | the model bench at one corner and the model's magnitude against H(z), in build/response_CORNER.png |
+| `make response_transistors` | 50 mV tones at 200 Hz to 3.9 kHz on the transistors at tt, ss_cold and ff_hot beside the model and H(z), into doc/corners.md and doc/img/response.png (about 13 minutes, 35 CPU minutes) |
+| `make datasheet` | doc/datasheet.md from doc/datasheet.md.in and the records of the last runs (`make typical`, the three sign-off runs, and the sections of doc/corners.md); `ALLOW_MISSING=1` writes "not run" for a missing record |
 | `make caps` | types out the capacitor arrays again from scripts/gen_caps.py |
 | `make sizes` | builds the gm/ID tables and prints the OTA sizes |
 
