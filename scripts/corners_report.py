@@ -175,11 +175,12 @@ def parse(output, benches):
     return results
 
 
-def start(command, label, log, reuse):
+def start(command, label, log, reuse, env=None):
     print(f"corners: {label}: {shlex.join(command)}", flush=True)
     if reuse:
         return None
-    return subprocess.Popen(command, cwd=ROOT, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    return subprocess.Popen(command, cwd=ROOT, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            env=None if env is None else dict(os.environ, **env))
 
 
 def finish(process, label, log):
@@ -191,6 +192,21 @@ def finish(process, label, log):
     status = "done" if process.returncode == 0 else f"exit {process.returncode}"
     print(f"corners: {label}: {status}, log in {log.relative_to(ROOT)}", flush=True)
     return output, process.returncode
+
+
+def timed(command, label, name, reuse, env=None):
+    """Output, failure and wall time of one sweep, or of its last run's log and time with reuse."""
+    build = ROOT / "build" / "corners"
+    log = build / f"{name}.log"
+    began = time.monotonic()
+    output, failed = finish(start(command, label, log, reuse, env), label, log)
+    wall = time.monotonic() - began
+    wall_file = build / f"{name}.seconds"
+    if reuse and wall_file.is_file():
+        wall = float(wall_file.read_text())
+    else:
+        wall_file.write_text(f"{wall:.0f}\n")
+    return output, failed, wall
 
 
 def fmt(value):
@@ -327,15 +343,7 @@ def run_settling(reuse):
     command = ["signoff", "sim", BLOCKS, "settling", "--corner", ",".join(SETTLING_CORNERS), "--samples", "0",
                "--at", "step=" + ",".join(SETTLING_STEPS), "-j", str(SETTLING_JOBS), "--out",
                "build/signoff/settling"]
-    log = build / "settling.log"
-    began = time.monotonic()
-    output, failed = finish(start(command, "settling", log, reuse), "settling", log)
-    wall = time.monotonic() - began
-    wall_file = build / "settling.seconds"
-    if reuse and wall_file.is_file():
-        wall = float(wall_file.read_text())
-    else:
-        wall_file.write_text(f"{wall:.0f}\n")
+    output, failed, wall = timed(command, "settling", "settling", reuse)
 
     # key the results by corner and step
     results = {}
@@ -480,15 +488,7 @@ def run_noise_check(reuse, corners, cells):
     runs = len(benches) * len(corners)
     command = ["signoff", "sim", BLOCKS, *benches, "--corner", ",".join(corners), "--samples", "0",
                "-j", str(min(NOISE_JOBS, runs)), "--out", f"build/signoff/{name}"]
-    log = build / f"{name}.log"
-    began = time.monotonic()
-    output, failed = finish(start(command, "noise check", log, reuse), "noise check", log)
-    wall = time.monotonic() - began
-    wall_file = build / f"{name}.seconds"
-    if reuse and wall_file.is_file():
-        wall = float(wall_file.read_text())
-    else:
-        wall_file.write_text(f"{wall:.0f}\n")
+    output, failed, wall = timed(command, "noise check", name, reuse)
     results = parse(output, set(benches))
 
     # judge both ratios of every run against three standard errors of a variance from the samples
@@ -628,21 +628,8 @@ def run_response(reuse):
     # play every tone at the three corners, one corner a job, and time the whole call
     command = ["signoff", "sim", CONFIG, "response", "--corner", ",".join(RESPONSE_CORNERS), "--samples", "0",
                "-j", str(JOBS), "--out", RESPONSE_RUN]
-    log = build / "response.log"
-    began = time.monotonic()
     print(f"corners: response: SBQ_RESPONSE_HZ={RESPONSE_TONES}", flush=True)
-    if reuse:
-        output, failed = finish(None, "response", log)
-    else:
-        process = subprocess.Popen(command, cwd=ROOT, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                   env=dict(os.environ, SBQ_RESPONSE_HZ=RESPONSE_TONES))
-        output, failed = finish(process, "response", log)
-    wall = time.monotonic() - began
-    wall_file = build / "response.seconds"
-    if reuse and wall_file.is_file():
-        wall = float(wall_file.read_text())
-    else:
-        wall_file.write_text(f"{wall:.0f}\n")
+    output, failed, wall = timed(command, "response", "response", reuse, {"SBQ_RESPONSE_HZ": RESPONSE_TONES})
 
     # read each corner's tones
     tones = {}
