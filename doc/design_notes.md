@@ -268,3 +268,105 @@ gap of 0.021 dB. Each term left out moves the model at 3 kHz by 0.13 to 0.37 dB.
 each error from the slope at the end of p1 and leaves out the loop's own delay of about 1.8 us,
 which costs about 0.015 dB at 3 kHz against a time-domain run of single-pole OTAs
 (tests/test_model_lag.py).
+
+## Model response towards 3 kHz
+
+With the input lag in the model, the model bench misses the stretch row on the sampled-output
+magnitude (within 0.5 dB of H(z) rebuilt with the fitted poles, 200 Hz to 3 kHz) at 3 kHz, by
+0.656 dB at tt and 0.694 dB at ff_hot. The lag falls as the unity-gain frequency wu = gm1 / Cm of
+the OTA rises. Three changes of the OTA and the arrays were tried against it, each on a copy of the
+project, and none is adopted. The cells are as built, and the row stays missed.
+
+| Attempt | Change in the copy |
+|---|---|
+| 1 | Tail XM5 of eight 1 um units in place of six, and the input pair widened to W128/L4 (sixteen 8 um fingers) so that it stays at the same gm/ID |
+| 2 | Miller capacitor 38.5 pF in place of 52.1 pF (XCC1 and XCC2 98 um square in place of 114 um), same currents |
+| 3 | Miller capacitor as in 2, input pair W256/L2 (thirty-two 8 um fingers), driver XM6 W1024/L1 (128 fingers), nulling resistor 43 um long (about 21 kOhm), and a unit capacitor of 19.5 um (0.77 pF, UNIT_SIDE_UM in scripts/gen_caps.py, arrays written again) |
+
+Every figure below comes from the schematic, by
+`signoff sim signoff/shiftlessbiquad.toml BENCH --corner CORNER --samples 0 --out build/signoff/BENCH_CORNER`
+in the copy, for the benches model, response, noise, power, stability, ringdown, tone and startup.
+The OTA current and gain come from `signoff sim benches/blocks/blocks.toml ota_ac --corner tt
+--samples 0 --out build/signoff/ota_ac_tt`, and the loop crossovers at the crossings from the
+ota_loop bench of the same file. The column as built is an unchanged copy run the same way.
+
+| Figure | As built | 1 | 2 | 3 |
+|---|---|---|---|---|
+| Model against H(z), worst of 200 Hz to 3 kHz (dB), tt | 0.656 | 0.510 | 0.489 | 0.433 |
+| Same, ff_hot | 0.694 | 0.539 | 0.516 | 0.471 |
+| Same, ss_cold | 0.652 | not run | not run | 0.451 |
+| wu of the model, tt / ff_hot (kHz) | 228.6 / 213.9 | 303.6 / 283.6 | 309.0 / 289.1 | 346.1 / 313.7 |
+| Transistors at 3 kHz, tt / ff_hot (dB) | -20.238 / -20.206 | -20.374 / -20.351 | -20.394 / -20.373 | -20.443 / -20.414 |
+| Transistors against H(z) at 3 kHz, tt / ff_hot (dB) | 0.635 / 0.668 | 0.499 / 0.523 | 0.479 / 0.501 | 0.430 / 0.460 |
+| Transistors against the model at 3 kHz, tt / ff_hot (dB) | 0.021 / 0.026 | 0.011 / 0.016 | 0.010 / 0.015 | 0.004 / 0.012 |
+| Output noise, tt / ff_hot (uV rms) | 248.9 / 296.3 | 245.9 / 292.0 | 264.9 / 314.9 | 233.6 / 295.4 |
+| Supply power, tt (uW) | 40.85 | 48.41 | 40.85 | 40.96 |
+| OTA current and DC gain, tt | 9.73 uA, 96.2 dB | 11.83 uA, 96.2 dB | 9.73 uA, 96.2 dB | 9.76 uA, 92.0 dB |
+| Phase margin, least of four, ff_hot (deg) | 66.2 | 60.1 | 61.4 | 64.1 |
+| Ring-down f0 and Q, tt | 1633.5 Hz, 16.039 | 1633.5 Hz, 16.048 | 1633.5 Hz, 16.034 | 1633.4 Hz, 16.027 |
+| Result | row missed | rejected: power | rejected: noise | row met, see below |
+
+Attempt 2 changes nothing but Cm. Fitted to it and to the column as built, the model's error is
+about 147 / wu + 0.01 dB (wu in kHz) at both corners. The row therefore needs wu above about 300 kHz at
+every corner, 1.40 times the 214 kHz of ff_hot as built, and ff_hot sets the size. Attempts 1 and 2
+raise wu by 1.33 and 1.35, and both fall short at ff_hot.
+
+Attempt 1 puts 2.1 uA more into each tail. Each OTA then draws 11.8 uA against its budget of 10 uA,
+and the channel 48.4 uW against the 42 uW that leaves room for two channels and the divider within
+the specification's 90 uW. The wider pair adds 0.36 pF of input capacitance at ff_hot, which raises
+the CD term of the lag, so the error falls by less than wu rises. It is rejected on power.
+
+Attempt 2 raises the OTAs' share of the noise estimate as 1/Cm, so the output noise reaches 314.9 uV
+at ff_hot, past the 300 uV of the noise row. It is rejected on noise.
+
+Attempt 3 wins the kT/C noise back with a unit 40% larger in capacitance (kT/C at ff_hot 175.9 uV
+against 208.6 uV) and takes 8 to 12% more gm1 from a wider, shorter pair at the same 6.3 uA. The
+larger unit loads OTA2 in p2 more, and with the faster OTA the margin there fell to 55.5 degrees
+with the driver and resistor as built. A driver four times wider raises gm6 at the same 3.4 uA, and
+the longer resistor places the zero for phase lead, which brings the margin back to 64.1 degrees.
+The trials on the way ran the noise and stability benches at ff_hot, all with the 38.5 pF capacitor
+but the third (40.1 pF, 100 um square):
+
+| Trial | Noise, ff_hot (uV rms) | Least phase margin, ff_hot (deg) | Note |
+|---|---|---|---|
+| Pair W256/L2, unit 18.9 um, driver and resistor as built | 295.2 | 55.5 | margin missed |
+| Pair W256/L2, driver W384, resistor 42 um, unit 19.5 um | 304.8 | 60.2 | noise missed |
+| Pair W512/L2, driver W1024, resistor 42 um, unit 18.8 um | 294.0 | 65.0 | pair input 2.5 pF, model 0.506 dB at ff_hot |
+| Pair W256/L2, driver W1024, resistor 45 um, unit 19.3 um | 294.4 | 66.7 | model bench refuses the OTA record at ss_cold |
+| Pair W256/L2, driver W1024, resistor 43 um, unit 19.5 um | 295.4 | 64.1 | attempt 3 |
+
+With the 45 um resistor the zero falls inside OTA2's -20 dB/decade part at ss_cold. The model bench
+found the gain-frequency product spread by 5.2% there, against its own limit of 5%, and gave no
+figure, so the model rows could not be measured at that corner. With 43 um the bench takes the
+record at every corner, and the same rule as sbq/model.py, applied to the ota2.dat of its ss_cold
+run, gives a spread of 3.0%.
+
+Attempt 3 meets the row on the model at all three corners (0.433, 0.471 and 0.451 dB) and keeps
+every binding row that was run. At ff_hot it also gives tone gain 10.055 dB and a ring-down of
+1633.3 Hz with Q 16.023. At tt it gives tone gain 10.062 dB and start-up in 0 cycles. At ss_cold the
+ring-down gives 1633.5 Hz with Q 16.020, the noise 225.9 uV (195.2 as built) and the least phase
+margin 99.3 degrees (79.9 at tt). The sink and cascode stay above saturation at both ends of the
+temperature range (ota_swing rows). The loop crossover in p1 at the crossings rises to 92 kHz and
+more (64 kHz as built at ff with high R and C), and the least margin there is 71.5 degrees. The
+phase margin at ff_hot is 2 degrees lower than as built and under the plan's target of 65 degrees,
+and the noise margin at ff_hot is 4.6 uV against 3.7 uV as built.
+
+The weak point of attempt 3 is ss_cold. There the transistors improve less than the model, and the
+response bench gives -20.322 dB for the transistors against -20.421 dB for the model (-20.188 and
+-20.219 dB as built). The transistors stay 0.550 dB off H(z), and the project's own row on the model
+against the transistors (0.1 dB) is met by 0.001 dB. Copies that took back one change at a time put
+about 0.04 dB of the 0.099 dB gap on the W256/L2 pair and 0.02 dB on the larger unit, the resistor
+(39 against 43 um) moves it by less than 0.001 dB, and Cm alone gives 0.041 dB (0.031 dB as built).
+The cause was not found. So the row is met as the specification states it, on the model, but the
+transistors themselves are outside 0.5 dB at ss_cold.
+
+Adopting attempt 3 would also need both integrators drawn again (each unit 40% larger in area, a
+Miller capacitor 98 um square, a driver four times as wide and a longer resistor), the patch of
+cf_unit_short written for the new unit, and the planted Miller fault checked again. The mismatch
+runs, the block benches at the crossings other than ota_loop, `make noise_check`, the extracted
+configurations and the response at 3.9 kHz were not run on any attempt.
+
+Each run used one ngspice thread, with at most two runs at a time on a shared machine. The wall
+times were 86 to 155 s for model, 106 to 185 s for response, 88 to 127 s for ringdown, 213 to 249 s
+for tone, 79 to 82 s for startup, 15 to 24 s for power, and under 6 s each for noise, stability,
+ota_ac, ota_loop and ota_swing.
