@@ -19,10 +19,10 @@ from sbq.record import read_wrdata  # noqa: E402
 OTA_DECK = ROOT / "benches" / "model_ota.sp"
 RINGDOWN_DECK = ROOT / "benches" / "ringdown.sp"
 
-# Ring-down as in the ringdown bench: reset for three periods, input step in period 7, 48 periods after it
+# Ring-down as in the ringdown bench: reset for three periods, input step in period 7, 32 periods after it
 RESET_PERIODS = 3
 STEP_PERIOD = 7
-RINGDOWN_PERIODS = 48
+RINGDOWN_PERIODS = 32
 STEP = 0.5
 
 # Sweep of the model's sampled output

@@ -4,7 +4,7 @@ sbq ring-down bench
 .param period=125u
 .param release={2.625*period}
 .param step_at={6.75*period}
-.param stop={55.1*period}
+.param stop={39.1*period}
 
 * supplies and bench sources
 vsupply vdd 0 {vdd}
@@ -27,7 +27,9 @@ xdut vin vout agnd clk rst ibias vdd 0 sbq_biquad
 cload vout 0 2p
 
 .save v(vout) v(vin) v(clk) v(xdut.p2)
-.tran 0.5u {stop} 0 0.5u
+* Cap the step at 1 us. Against 0.5 us and 48 periods, 1 us and 32 periods moved f0 by under 0.001 %
+* and Q by under 0.02 % at tt and ff_hot, for 40 % less CPU time.
+.tran 0.5u {stop} 0 1u
 
 .control
 set wr_singlescale

@@ -403,7 +403,7 @@ def run_settling(reuse):
     )
     notes = (
         f"The last step of the list, {SETTLING_STEPS[-1]} V, takes vin to within 10 mV of both rails at 1.62 V. The"
-        " bench saves a point at least every 0.5 us, as the ring-down does, and each settling time is interpolated"
+        " bench saves a point at least every 0.5 us, and each settling time is interpolated"
         f" between points. The whole call took {wall:.0f} s of wall time with {SETTLING_JOBS} runs side by side."
     )
     lines = [

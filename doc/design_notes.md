@@ -391,3 +391,18 @@ leaves the project's row on the model against the transistors without margin at 
 needs both integrators drawn again with a larger array before its noise, mismatch and extracted
 figures can be judged. The row stays missed and listed in signoff/pending, with attempt 3 as the
 way back to it.
+
+## CI over its CPU budget
+
+The first full run of .ci/run after the response bench took 1716 s of wall time on 8 cores and
+212 CPU minutes (12744 s user), past the 180 CPU minutes within which CI fits on two cores. Each
+configuration took about 70 CPU minutes, and on this machine one extracted ring-down at tt takes
+290 s of CPU alone, not the 120 s measured in an earlier session, so the earlier budget of about
+100 CPU minutes no longer held. Most of the time goes into the 13 ring-downs of each configuration
+(corners and mismatch samples). The ring-down now records 32 periods after the step in place of 48,
+with its time step capped at 1 us in place of 0.5 us. On one corner of each view the change moved
+f0 by at most 0.0005 % and Q by at most 0.012 % (schematic and extracted sbq_int1 at tt, extracted
+sbq_int2 at ff_hot), against the 0.01 % and 0.1 % that a cheaper setting may cost, and the tone,
+model and response figures at tt by at most 0.001 dB. Refitting the committed 48-period records
+of every corner and a mismatch sample to their first 32 samples gave the same bounds. One
+extracted ring-down at tt now takes 163 s of CPU. No row, corner or sample count was dropped.
