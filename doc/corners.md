@@ -227,7 +227,7 @@ the step) where it falls. The limit is 90 %.
 The largest step of the list that settles at every corner, with every smaller step, is 1.6 V.
 
 The last step of the list, 1.6 V, takes vin to within 10 mV of both rails at 1.62 V. The bench saves
-a point at least every 0.5 us, as the ring-down does, and each settling time is interpolated between
+a point at least every 0.5 us, and each settling time is interpolated between
 points. The whole call took 640 s of wall time with 2 runs side by side.
 
 `make settling` wrote this table with this command:
