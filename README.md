@@ -36,25 +36,26 @@ ff_hot (ff, 1.98 V, 105 C, low R and C).
 | Pole frequency by ring-down (Hz) | 1616.67 to 1649.33 | schematic | 1633.5 | 1633.6 | 1633.3 | ringdown |
 | | | sbq_int1 extracted | 1632.1 | 1632.4 | 1631.7 | ringdown |
 | | | sbq_int2 extracted | 1632.8 | 1633.1 | 1632.6 | ringdown |
-| | | model | 1633.47 | 1633.65 | 1633.29 | model |
+| | | model | 1633.46 | 1633.64 | 1633.28 | model |
 | Pole frequency, 10 mismatch samples at tt (Hz) | 1616.67 to 1649.33 | schematic | 1633.3 to 1633.6 | | | ringdown |
 | | | sbq_int1 extracted | 1631.8 to 1632.3 | | | ringdown |
 | | | sbq_int2 extracted | 1632.6 to 1633.0 | | | ringdown |
-| Pole Q by ring-down | 14.4 to 17.6 | schematic | 16.039 | 16.031 | 16.030 | ringdown |
-| | | sbq_int1 extracted | 16.025 | 16.019 | 16.014 | ringdown |
-| | | sbq_int2 extracted | 16.143 | 16.127 | 16.152 | ringdown |
+| Pole Q by ring-down | 14.4 to 17.6 | schematic | 16.038 | 16.031 | 16.031 | ringdown |
+| | | sbq_int1 extracted | 16.027 | 16.019 | 16.016 | ringdown |
+| | | sbq_int2 extracted | 16.141 | 16.127 | 16.153 | ringdown |
 | | | model | 16.029 | 16.030 | 16.028 | model |
-| Pole Q, 10 mismatch samples at tt | 14.4 to 17.6 | schematic | 16.030 to 16.056 | | | ringdown |
-| | | sbq_int1 extracted | 16.018 to 16.043 | | | ringdown |
-| | | sbq_int2 extracted | 16.137 to 16.157 | | | ringdown |
+| Pole Q, 10 mismatch samples at tt | 14.4 to 17.6 | schematic | 16.029 to 16.055 | | | ringdown |
+| | | sbq_int1 extracted | 16.019 to 16.042 | | | ringdown |
+| | | sbq_int2 extracted | 16.134 to 16.153 | | | ringdown |
 | Gain at the fitted f0, 50 mV tone (dB) | 9.0 to 11.0 | schematic | 10.09 | 10.10 | 10.08 | tone |
 | OTA phase margin, worst of four (deg) | at least 60 | schematic | 83.0 | 101.3 | 66.2 | stability |
 | Start-up, periods after the supply ramp | at most 8 | schematic | 0 | 0 | 0 | startup |
 | Supply power (uW) | at most 90 | schematic | 40.9 | | | power |
-| Model f0 against the transistors (%) | at most 0.5 | model and schematic | 0.0002 | 0.0007 | 0.0005 | model |
-| Model Q against the transistors (%) | at most 5 | model and schematic | 0.062 | 0.010 | 0.011 | model |
-| Model magnitude against H(z), 200 Hz to 3 kHz (dB, stretch) | at most 0.5 | model and schematic | 0.004 | 0.009 | 0.008 | model |
-| Output noise, 0 to 4 kHz (uV rms, stretch, estimate) | at most 300 | schematic | 248.9 | 195.2 | 296.3 | noise |
+| Model f0 against the transistors (%) | at most 0.5 | model and schematic | 0.0006 | 0.0002 | 0.0009 | model |
+| Model Q against the transistors (%) | at most 5 | model and schematic | 0.059 | 0.011 | 0.021 | model |
+| Model magnitude against H(z), 200 Hz to 3 kHz (dB, stretch) | at most 0.5 | model and schematic | 0.656 (missed) | 0.652 (missed) | 0.694 (missed) | model |
+| Transistors against the model at 3 kHz (dB, the project's own row) | at most 0.1 | model and schematic | 0.021 | 0.031 | 0.026 | response |
+| Output noise, 0 to 4 kHz (uV rms, stretch, estimate) | at most 300 | schematic | 250.7 | 198.3 | 298.6 | noise |
 
 The noise estimate splits as follows in the same run (each part in uV rms, added in power). The
 time-domain check of `make noise_check` sets each OTA's sampled noise beside the estimate and gives
@@ -93,8 +94,10 @@ agnd - 0.4 V, at -40 C and at 105 C at each corner. The least margin is 19 mV fo
 The runs of sbq_int1 and sbq_int2 end with SIGNOFF PASS, with zero DRC errors in Magic and
 KLayout, an LVS match, every f0 and Q row met and their planted layout faults caught. The run of
 signoff/shiftlessbiquad.toml ends with SIGNOFF OPEN, because the rows of the second channel and its
-divider are not built yet and stand in signoff/pending. Every row of the first channel is met,
-the noise estimate among them, and its planted faults are caught.
+divider are not built yet and stand in signoff/pending. Every binding row of the first channel is
+met, and its planted faults are caught. Of the two stretch rows, which gate nothing, the noise
+estimate is met and the model's magnitude is missed, and signoff/pending lists that miss and the
+noise margin at ff_hot that the time-domain check does not confirm.
 
 Each OTA draws 9.73 uA at tt: a tail of six units (6.3 uA) for an lvt pair of gm 76 uS, and a
 second stage of 3.4 uA with a 256 um driver. Its Miller capacitor is 52.1 pF, cap_mim_m3_1 and
@@ -142,11 +145,16 @@ The areas are those of the sign-off runs, and the pictures are drawn by `make pn
 integrator is mostly its capacitor array of 30 units inside a ring of dummies, and its OTA
 (151.6 um x 126.6 um) is mostly the stacked Miller capacitor.
 
-One ring-down of the filter with an extracted integrator at tt (55 clock periods with the time step
-capped at 0.5 us) takes 119 s of CPU time on one thread for sbq_int1 and 122 s for sbq_int2
-(`signoff sim signoff/sbq_intN.toml ringdown --corner tt --samples 0`). On 8 cores the whole of
-.ci/run, from a clean clone with an empty HOME, took 833 s of wall time: the layout build, pytest
-and the three sign-off runs side by side with their planted faults.
+One ring-down of the filter with an extracted integrator at tt (39 clock periods with the time step
+capped at 1 us) takes 163 s of CPU time on one thread for sbq_int1 and about as long for sbq_int2
+(`signoff sim signoff/sbq_int1.toml ringdown --corner tt --samples 0`), and the response bench
+takes about 150 s a corner. CI must also fit a machine of two cores within 120 minutes, so `make
+test` is held to 180 CPU minutes. On 8 cores, from a clean clone with an empty HOME, `make test`
+took 1416 s of wall time and 171 CPU minutes (10179 s user and 70 s system), as .ci/run printed
+it. pytest took 31 s of CPU, and the three sign-off runs, side by side, took 64, 53 and 53 CPU
+minutes (signoff/shiftlessbiquad.toml, signoff/sbq_int1.toml and signoff/sbq_int2.toml). The runs
+share the cores with their own parallel jobs, which inflates the CPU time of each simulation by
+about half against a run alone, so a machine of two cores should spend less.
 
 `make noise_check` repeats the estimate's sampling of the OTA noise in the time domain on both
 integrators at tt, ss_cold and ff_hot, two runs at a time. The whole call took 838 s of wall time
