@@ -568,7 +568,7 @@ def build_page(root: Path, allow_missing: bool = False) -> str:
                                   "The points are the tones on the schematic transistors at tt, ss_cold and ff_hot by "
                                   "`make response_transistors` (the response bench with eight tones), and the lines "
                                   "are the model's curve and H(z) with the poles fitted at each corner in the same "
-                                  "run. The lower panel gives each against H(z)."),
+                                  "run. The lower panel gives the schematic against the model."),
         "noise": bench_table(records, "noise", NOISE_FIGURES),
         "layout_int1_figure": curve(records, "doc/img/sbq_int1_layout.png", "make png", "img/sbq_int1_layout.png",
                                      "Layout of sbq_int1",

@@ -81,12 +81,12 @@ only) and every other block as its schematic. The status is the one that each ru
 | Pole frequency, 10 mismatch samples (Hz) | 1616.67 to 1649.33 | schematic | 1633.3 to 1633.6 |  |  | met on the schematic |
 |  |  | extracted sbq_int1 | 1631.8 to 1632.3 |  |  | met |
 |  |  | extracted sbq_int2 | 1632.6 to 1633.0 |  |  | met |
-| Pole Q by ring-down | 14.4 to 17.6 | schematic | 16.039 | 16.031 | 16.030 | met on the schematic |
-|  |  | extracted sbq_int1 | 16.025 | 16.019 | 16.014 | met |
-|  |  | extracted sbq_int2 | 16.142 | 16.127 | 16.152 | met |
-| Pole Q, 10 mismatch samples | 14.4 to 17.6 | schematic | 16.030 to 16.055 |  |  | met on the schematic |
-|  |  | extracted sbq_int1 | 16.018 to 16.043 |  |  | met |
-|  |  | extracted sbq_int2 | 16.137 to 16.157 |  |  | met |
+| Pole Q by ring-down | 14.4 to 17.6 | schematic | 16.038 | 16.031 | 16.031 | met on the schematic |
+|  |  | extracted sbq_int1 | 16.027 | 16.019 | 16.016 | met |
+|  |  | extracted sbq_int2 | 16.140 | 16.127 | 16.153 | met |
+| Pole Q, 10 mismatch samples | 14.4 to 17.6 | schematic | 16.029 to 16.055 |  |  | met on the schematic |
+|  |  | extracted sbq_int1 | 16.019 to 16.042 |  |  | met |
+|  |  | extracted sbq_int2 | 16.134 to 16.153 |  |  | met |
 | Gain at the fitted f0, 50 mV tone (dB) | 9 to 11 | schematic | 10.09 | 10.10 | 10.08 | met on the schematic |
 | OTA phase margin, least of four (deg) | at least 60 | schematic | 83.0 | 101.3 | 66.2 | met on the schematic |
 | Start-up, periods after the supply ramp | at most 8 | schematic | 0 | 0 | 0 | met on the schematic |
@@ -134,7 +134,7 @@ the value of each figure that comes closest to its budget, and doc/corners.md gi
 The curve is from the ring-down bench of `make typical` at tt, on the schematic.
 
 The ring-down bench releases rst, waits four periods, steps the input by 0.5 V through 1 kOhm and
-records 48 periods. The fit v[n] = a1 v[n-1] + a2 v[n-2] + k starts two samples after the step,
+records 32 periods. The fit v[n] = a1 v[n-1] + a2 v[n-2] + k starts two samples after the step,
 because the numerator (1 - z^-2) passes the step into the step sample and the next. f0 is the pole
 angle times fs / 2 pi, and Q is |ln z| / (-2 ln |z|).
 
@@ -193,10 +193,15 @@ ring-down they settle by 40.8 % of p1 at worst (tt).
 model/sbq_biquad.sv is a real-number model of the charge equations above, run in Icarus. At the
 end of each p1 both integrators take their charge with the finite DC gain of their OTA, and each
 falls short of its target by what single-pole settling leaves over its time in p1, at its OTA's
-unity-gain frequency times its feedback factor. The model takes its parameters at the corner it
-stands for. The capacitor ratios are read from the netlist with the MIM constants measured there,
-and the DC gain and unity-gain frequency of each OTA come from an open-loop AC run of sbq_ota with
-its p1 load (benches/model_ota.sp).
+unity-gain frequency times its feedback factor. The input is not held in p1, so each OTA also
+follows the moving input with a virtual-ground error, its output's slope over gm1 / Cm, and CC, CD
+and CF open at the end of p1 with that error on their plates. The model adds the three terms that
+reach vout, from the input's value and slope at the end of p1 (the design notes give the
+derivation). The model takes its parameters at the corner it stands for. The capacitor ratios are
+read from the netlist with the MIM constants measured there, and the DC gain, the unity-gain
+frequency, gm1 / Cm from the -20 dB/decade part and the input capacitance of each OTA come from an
+open-loop AC run of sbq_ota with its p1 load (benches/model_ota.sp). No factor is fitted to the
+transistors.
 
 The model bench (benches/model.py) fits the ring-down of the transistors and that of the model in
 the same way, and sweeps the model's sampled output with tones from 200 Hz to 3 kHz against H(z)
@@ -205,35 +210,67 @@ of `signoff run signoff/shiftlessbiquad.toml`. The transistor figures are from t
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Pole frequency, model (Hz) |  | 1633.468 | 1633.646 | 1633.286 |
-| Pole frequency, transistors on the schematic (Hz) |  | 1633.465 | 1633.634 | 1633.294 |
-| Pole frequency error of the model (%) | at most 0.5 | 0.00016 | 0.00072 | 0.00053 |
-| Pole Q, model |  | 16.0290 | 16.0297 | 16.0279 |
-| Pole Q, transistors on the schematic |  | 16.0388 | 16.0312 | 16.0297 |
-| Pole Q error of the model (%) | at most 5 | 0.062 | 0.0097 | 0.011 |
-| Largest error of the model's magnitude, 200 Hz to 3 kHz (dB) | at most 0.5 (stretch) | 0.0042 | 0.0092 | 0.0079 |
+| Pole frequency, model (Hz) |  | 1633.463 | 1633.638 | 1633.281 |
+| Pole frequency, transistors on the schematic (Hz) |  | 1633.473 | 1633.635 | 1633.295 |
+| Pole frequency error of the model (%) | at most 0.5 | 0.00063 | 0.0002 | 0.00086 |
+| Pole Q, model |  | 16.0290 | 16.0296 | 16.0279 |
+| Pole Q, transistors on the schematic |  | 16.0383 | 16.0313 | 16.0313 |
+| Pole Q error of the model (%) | at most 5 | 0.059 | 0.011 | 0.021 |
+| Largest error of the model's magnitude, 200 Hz to 3 kHz (dB) | at most 0.5 (stretch) | 0.66 | 0.65 | 0.69 |
 | OTA1 DC gain, AC run on the schematic (dB) |  | 96.7 | 95.5 | 97.7 |
 | OTA1 unity-gain frequency, AC run on the schematic (MHz) |  | 0.225 | 0.333 | 0.208 |
+| OTA1 gm1 / 2 pi Cm, from the -20 dB/decade part of the AC run (kHz) |  | 228.6 | 238.9 | 213.9 |
 | OTA2 DC gain, AC run on the schematic (dB) |  | 96.7 | 95.5 | 97.7 |
 | OTA2 unity-gain frequency, AC run on the schematic (MHz) |  | 0.232 | 0.356 | 0.216 |
+| OTA2 gm1 / 2 pi Cm, from the -20 dB/decade part of the AC run (kHz) |  | 228.8 | 239.1 | 214.1 |
 
-![Sampled-output magnitude of the model against H(z) at tt](img/response.png)
+The stretch row on the model's magnitude is missed. The transistors depart from H(z) towards fs/2
+by the same lag, and the model follows them. The response bench (benches/response.py) plays a 50 mV
+tone at 3 kHz through 1 kOhm on the transistors and on the model at the same corner, after its own
+short ring-down for the fitted poles. Its figures below were printed by the response bench of
+`signoff run signoff/shiftlessbiquad.toml`.
 
-The curve is the model's sweep at tt by `make response` (the model bench at tt), against H(z) with
-the poles fitted to the transistors on the schematic.
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Gain at 3 kHz, transistors on the schematic (dB) |  | -20.238 | -20.188 | -20.205 |
+| Gain at 3 kHz, model (dB) |  | -20.217 | -20.219 | -20.180 |
+| Gain at 3 kHz, H(z) with the poles fitted to the transistors (dB) |  | -20.873 | -20.872 | -20.874 |
+| Transistors against H(z) at 3 kHz (dB) |  | 0.635 | 0.683 | 0.669 |
+| Transistors against the model at 3 kHz (dB) | at most 0.1 | 0.021 | 0.031 | 0.025 |
+
+![50 mV tones on the transistors against the model and H(z)](img/response.png)
+
+The points are the tones on the schematic transistors at tt, ss_cold and ff_hot by `make
+response_transistors` (the response bench with eight tones), and the lines are the model's curve and
+H(z) with the poles fitted at each corner in the same run. The lower panel gives the schematic
+against the model.
+
+The tones of `make response_transistors`, in dB (doc/corners.md keeps the same table):
+
+| Tone (Hz) | tt: schematic, model, H(z) | ss_cold: schematic, model, H(z) | ff_hot: schematic, model, H(z) |
+|---|---|---|---|
+| 200 | -31.06, -31.06, -31.00 | -31.05, -31.05, -31.01 | -31.07, -31.07, -31.00 |
+| 500 | -22.46, -22.46, -22.41 | -22.45, -22.45, -22.41 | -22.47, -22.47, -22.41 |
+| 1000 | -13.52, -13.52, -13.50 | -13.51, -13.51, -13.51 | -13.53, -13.52, -13.50 |
+| 1633 | 10.09, 10.09, 10.02 | 10.09, 10.09, 10.01 | 10.08, 10.08, 10.02 |
+| 2500 | -14.80, -14.79, -15.11 | -14.77, -14.79, -15.11 | -14.79, -14.78, -15.12 |
+| 3000 | -20.24, -20.22, -20.87 | -20.19, -20.22, -20.87 | -20.21, -20.18, -20.87 |
+| 3500 | -26.40, -26.37, -27.92 | -26.30, -26.39, -27.92 | -26.32, -26.28, -27.92 |
+| 3900 | -35.77, -35.72, -42.19 | -35.47, -35.80, -42.19 | -35.48, -35.40, -42.20 |
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the output noise from 0 to 4 kHz is an estimate and
-not a simulation of the switched circuit. The noise bench (benches/noise.py) passes each source
-through the charge equations and adds the results in power. The switched capacitors CC, CD and CF
-each leave 2kTC of charge a period on their integrating capacitor, and the track-and-hold leaves
-kT/C on vh. Each OTA's input noise comes from a .noise run of sbq_ota with its DC servo. Its part
-below fs/2 enters the equations as it is. Its part above fs/2 is filtered by the closed loop, taken
-as one pole at the feedback factor times the unity-gain frequency, and each sample of it at the end
-of p1 (and, for OTA2, at the end and middle of p2) is taken as independent. The bench also checks
-that the poly resistors make 4kTR of noise in this model set. Its figures below were printed by the
-noise bench of `signoff run signoff/shiftlessbiquad.toml`, on the schematic.
+ngspice has no periodic noise analysis, so the output noise from 0 to 4 kHz is an estimate and not a
+simulation of the switched circuit. The noise bench (benches/noise.py) passes each source through
+the charge equations and adds the results in power. The switched capacitors CC, CD and CF each leave
+2kTC of charge a period on their integrating capacitor, and the track-and-hold leaves kT/C on vh.
+Each OTA's input noise comes from a .noise run of sbq_ota with its DC servo. Its part below fs/2
+enters the equations as it is. Its part above fs/2 is filtered by the closed loop, taken as one pole
+at the feedback factor times the unity-gain frequency, and each sample of it at the end of p1 (and,
+for OTA2, at the end and middle of p2) is taken as independent. Each feedback factor counts the
+OTA's input capacitance at its virtual ground, read from the same AC run. The bench also checks that
+the poly resistors make 4kTR of noise in this model set. Its figures below were printed by the noise
+bench of `signoff run signoff/shiftlessbiquad.toml`, on the schematic.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -242,15 +279,17 @@ noise bench of `signoff run signoff/shiftlessbiquad.toml`, on the schematic.
 | kT/C of CF (uV rms) |  | 31 | 25 | 37 |
 | kT/C of the held input (uV rms) |  | 26 | 22 | 31 |
 | kT/C, all parts (uV rms) |  | 174 | 145 | 209 |
-| OTA1 (uV rms) |  | 141 | 104 | 168 |
-| OTA2 (uV rms) |  | 107 | 79 | 127 |
-| Output noise, 0 to 4 kHz (uV rms) | at most 300 (stretch) | 249 | 195 | 296 |
+| OTA1 (uV rms) |  | 145 | 109 | 172 |
+| OTA2 (uV rms) |  | 107 | 81 | 127 |
+| Output noise, 0 to 4 kHz (uV rms) | at most 300 (stretch) | 251 | 198 | 299 |
 | Resistor noise ratio |  | 1.000 | 1.000 | 1.000 |
 
-The estimate meets the stretch row of 300 uV rms at every corner. kT/C gives most of it at ss_cold
-and tt, and at ff_hot kT/C and the two OTAs' sampled wideband noise are about equal. The design
-notes give the trials that set the OTA. `make noise_check` compares the estimate's sampling with a
-time-domain run of each integrator at every corner, and doc/corners.md records both.
+The estimate meets the stretch row of 300 uV rms at every corner, at ff_hot with 1.4 uV to spare.
+kT/C gives most of it at ss_cold and tt, and at ff_hot kT/C and the two OTAs' sampled wideband noise
+are about equal. The design notes give the trials that set the OTA. `make noise_check` compares the
+estimate's sampling with a time-domain run of each integrator at every corner, and doc/corners.md
+records both. Its ratios put the total at ff_hot at 302 to 309 uV rms, so the margin there is not
+confirmed.
 
 ## Blocks
 
@@ -289,7 +328,6 @@ the measured range. The slope is taken from agnd +- 0.08 V to agnd +- 0.32 V, 20
 rated swing of 0.4 V on the side to which the output moves. The rising edge is set by the tail
 current into the Miller capacitor (6.3 uA into 52.1 pF). The falling edge is set by the 3.4 uA
 sink against the Miller capacitor and the load, and it starts after the wrong-way jump.
-
 
 The loop crossover of each OTA in p1 (beta GBW) is under Stability. It falls to 64 to 77 kHz at the
 105 C, 1.62 V crossings (doc/corners.md).
