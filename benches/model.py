@@ -33,7 +33,7 @@ TONE_PERIODS = 400
 TONE_SKIP = 100
 
 # Each integrator settles for the whole of p1, less the non-overlap gaps and early edges
-SETTLE = PERIOD / 2 - 100e-9
+GAP = 100e-9
 
 # Estimated loads beside the capacitors: bottom plates, wires and the bench's 2 pF on vout
 WIRE_LOAD = 0.1e-12
@@ -116,7 +116,7 @@ def main() -> int:
         # OTA parameters and capacitor ratios
         print("model: OTA open-loop AC and MIM units", flush=True)
         capacitors, ota1, ota2 = amplifiers(folder, header, netlist)
-        parameters = ModelParameters(capacitors, ota1, ota2, SETTLE)
+        parameters = ModelParameters(capacitors, ota1, ota2, GAP)
         print(f"model: c {capacitors.c:.5f}, g {capacitors.g:.5f}, d {capacitors.d:.5f}, f {capacitors.f:.5f},"
               f" i {capacitors.i:.5f}, p1 {capacitors.p1:.5f}, p2 {capacitors.p2:.5f}", flush=True)
         print(f"model: gm1 / Cm of OTA1 {ota1.unity_hz / 1e3:.2f} kHz, OTA2 {ota2.unity_hz / 1e3:.2f} kHz", flush=True)

@@ -16,7 +16,7 @@ from sbq.model import ModelParameters, rebuilt_response, run_model  # noqa: E402
 from sbq.ngspice import ROOT, bench_deck, run  # noqa: E402
 from sbq.record import read_wrdata, sample_in_phase  # noqa: E402
 
-from model import SETTLE, amplifiers, model_ringdown, model_sweep  # noqa: E402
+from model import GAP, amplifiers, model_ringdown, model_sweep  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "ringdown.sp"
 AMPLITUDE = 0.05
@@ -90,7 +90,7 @@ def main() -> int:
         # fit both sets of poles
         print("response: OTA open-loop AC and MIM units", flush=True)
         capacitors, ota1, ota2 = amplifiers(folder, header, netlist)
-        parameters = ModelParameters(capacitors, ota1, ota2, SETTLE)
+        parameters = ModelParameters(capacitors, ota1, ota2, GAP)
         print(f"response: ring-down of {RINGDOWN_PERIODS} periods", flush=True)
         poles = transistor_poles(folder, header, netlist)
         model = model_ringdown(parameters, folder)

@@ -21,8 +21,8 @@ module sbq_biquad_model #(
     parameter real UNITY1 = 0.0,
     parameter real UNITY2 = 0.0,
 
-    // time each integrator has to settle in p1 (s)
-    parameter real SETTLE = 0.0
+    // time lost from p1 to the non-overlap gaps and early edges (s)
+    parameter real GAP = 0.0
 ) (
     input logic clk,
     input logic rst,
@@ -38,10 +38,6 @@ module sbq_biquad_model #(
     localparam real BETA1 = 1.0 / (1.0 + C + G + P1);
     localparam real BETA2 = 1.0 / (1.0 + D + F + I + P2);
 
-    // error left by single-pole settling at the end of p1
-    localparam real LEFT1 = $exp(-2.0 * PI * GBW1 * BETA1 * SETTLE);
-    localparam real LEFT2 = $exp(-2.0 * PI * GBW2 * BETA2 * SETTLE);
-
     real vh_held;
     real v1_target;
     real vout_target;
@@ -49,17 +45,25 @@ module sbq_biquad_model #(
     real v1_seen;
     real lag1;
     real lag2;
+    realtime p1_start;
+    real settle;
+    real left1;
+    real left2;
 
     initial begin
         if (C <= 0.0 || G <= 0.0 || D <= 0.0 || F <= 0.0 || I <= 0.0 || P1 < 0.0 || P2 < 0.0)
             $fatal(1, "capacitor ratios are not set");
         if (GAIN1 <= 1.0 || GAIN2 <= 1.0 || GBW1 <= 0.0 || GBW2 <= 0.0 || UNITY1 <= 0.0 || UNITY2 <= 0.0
-            || SETTLE <= 0.0)
+            || GAP < 0.0)
             $fatal(1, "OTA parameters are not set");
         v1 = 0.0;
         vout = 0.0;
         vh_held = 0.0;
+        p1_start = -1.0;
     end
+
+    // p1 starts at the rising clock edge, so the settling time follows whatever clock drives the model
+    always @(posedge clk) p1_start = $realtime;
 
     // end of p1, at the falling clock edge: both integrators take their charge
     always @(negedge clk) begin
@@ -67,6 +71,13 @@ module sbq_biquad_model #(
             v1 = 0.0;
             vout = 0.0;
         end else begin
+            // error left by single-pole settling at the end of p1
+            if (p1_start < 0.0) $fatal(1, "p1 ended before it started");
+            settle = ($realtime - p1_start) * 1.0e-9 - GAP;
+            if (settle <= 0.0) $fatal(1, "p1 of %0.3f us leaves no time to settle", ($realtime - p1_start) * 1.0e-3);
+            left1 = $exp(-2.0 * PI * GBW1 * BETA1 * settle);
+            left2 = $exp(-2.0 * PI * GBW2 * BETA2 * settle);
+
             // virtual-ground errors while the input moves: each OTA output's slope over 2 pi UNITY
             lag1 = G * vh_slope / (2.0 * PI * UNITY1);
             lag2 = -(D * G - I) / (1.0 + F) * vh_slope / (2.0 * PI * UNITY2);
@@ -74,7 +85,7 @@ module sbq_biquad_model #(
             // int1: CA(e1 - v1) + CC e1 + Cg(e1 - vh) = CA(e1' - v1') + Cg(e1' - vh') - CC vout', e1 = -v1 / GAIN1
             v1_target = ((1.0 + (1.0 + G + P1) / GAIN1) * v1 + C * vout - G * (vh - vh_held))
                         / (1.0 + (1.0 + C + G + P1) / GAIN1);
-            v1_next = v1_target + (v1 - v1_target) * LEFT1;
+            v1_next = v1_target + (v1 - v1_target) * left1;
 
             // CC opens at lag1, so v1 keeps C lag1 once OTA1 recovers in p2
             v1_next = v1_next + C * lag1;
@@ -85,7 +96,7 @@ module sbq_biquad_model #(
             // int2: (CB + CF)(e2 - vout) + CD(e2 - v1) + Ci(e2 - vh) = CB(e2' - vout') + Ci(e2' - vh'), e2 = -vout / GAIN2
             vout_target = ((1.0 + (1.0 + I + P2) / GAIN2) * vout - D * v1_seen - I * (vh - vh_held))
                           / ((1.0 + F) + (1.0 + D + F + I + P2) / GAIN2);
-            vout = vout_target + (vout - vout_target) * LEFT2;
+            vout = vout_target + (vout - vout_target) * left2;
 
             // CD and CF leave with lag2 on their plates, and OTA2 recovers the rest in p2
             vout = vout + (D - F * (I + P2)) / (1.0 + F) * lag2;

@@ -16,7 +16,7 @@ module sbq_biquad_tb;
     parameter real GBW2 = 0.0;
     parameter real UNITY1 = 0.0;
     parameter real UNITY2 = 0.0;
-    parameter real SETTLE = 0.0;
+    parameter real GAP = 0.0;
 
     localparam int PERIOD_NS = 125000;
 
@@ -30,7 +30,7 @@ module sbq_biquad_tb;
     sbq_biquad_model #(
         .C(C), .G(G), .D(D), .F(F), .I(I), .P1(P1), .P2(P2),
         .GAIN1(GAIN1), .GBW1(GBW1), .GAIN2(GAIN2), .GBW2(GBW2),
-        .UNITY1(UNITY1), .UNITY2(UNITY2), .SETTLE(SETTLE)
+        .UNITY1(UNITY1), .UNITY2(UNITY2), .GAP(GAP)
     ) dut (
         .clk(clk), .rst(rst), .vh(vh), .vh_slope(vh_slope), .v1(v1), .vout(vout)
     );

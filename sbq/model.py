@@ -62,14 +62,14 @@ class ModelParameters:
     capacitors: Capacitors
     ota1: Amplifier
     ota2: Amplifier
-    settle_s: float
+    gap_s: float
 
     def plusargs(self) -> list:
         """Values for the testbench's parameters, as iverilog -P options."""
         values = dict(asdict(self.capacitors))
         values.update(gain1=self.ota1.gain, gbw1=self.ota1.gbw_hz, unity1=self.ota1.unity_hz,
                       gain2=self.ota2.gain, gbw2=self.ota2.gbw_hz, unity2=self.ota2.unity_hz,
-                      settle=self.settle_s)
+                      gap=self.gap_s)
         return [f"-Psbq_biquad_tb.{name.upper()}={value:.12g}" for name, value in values.items()]
 
 

@@ -21,11 +21,12 @@ I = 0.1219 * (1 + F)
 PLAN = Capacitors(c=CD / D, g=2 * I / D, d=D, f=F, i=I, p1=0.0, p2=0.0)
 
 IDEAL = Amplifier(gain=1e12, gbw_hz=1e12, unity_hz=1e12)
-SETTLE = 62.4e-6
+GAP = 0.1e-6
+SETTLE = 0.5 / FS - GAP
 
 
-def parameters(capacitors=PLAN, ota1=IDEAL, ota2=IDEAL, settle=SETTLE):
-    return ModelParameters(capacitors, ota1, ota2, settle)
+def parameters(capacitors=PLAN, ota1=IDEAL, ota2=IDEAL, gap=GAP):
+    return ModelParameters(capacitors, ota1, ota2, gap)
 
 
 def ringdown(model, folder, count=48, step=7):

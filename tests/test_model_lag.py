@@ -32,7 +32,7 @@ def amplifier(unity):
 
 
 def parameters(unity1=UNITY, unity2=UNITY):
-    return ModelParameters(CAPS, amplifier(unity1), amplifier(unity2), PERIOD / 2 - 100e-9)
+    return ModelParameters(CAPS, amplifier(unity1), amplifier(unity2), 100e-9)
 
 
 def switched_integrators(source, periods, unity1=UNITY, unity2=UNITY):
