@@ -13,6 +13,8 @@ export SDC_FILE      = $(FLOW_DIR)sbq_clkdiv.sdc
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# Repair hold to 0.1 ns, so that the slack check's 5 % derate (0.95 early, 1.05 late)
+# still leaves the removal of the reset at the fast corner positive
 export HOLD_SLACK_MARGIN = 0.1
 
 export DIE_AREA  = 0 0 60 60
