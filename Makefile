@@ -16,7 +16,7 @@ TEMP ?=
 corner_of = $(or $(filter tt ss_cold ff_hot,$(1)),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(1))
 at = $(if $(VDD),--at vdd=$(VDD) --at vagnd=$(shell python3 -c 'print($(VDD) / 2)'),) $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: setup gds layout png test typical datasheet response response_transistors ringdown corners crossings mismatch noise_check stability power startup caps gmid sizes pytest signoff clean
+.PHONY: setup gds layout png clkdiv_png test typical datasheet response response_transistors ringdown corners crossings mismatch noise_check stability power startup caps gmid sizes pytest signoff clean
 
 setup: $(VENV)/.done
 
@@ -65,6 +65,10 @@ png: gds
 	for cell in $(DRAWN); do \
 	    $(VENV)/bin/python scripts/layout_png.py build/gds/$$cell.gds doc/img/$${cell}_layout.png || exit 1; \
 	done
+
+# routed divider from its own flow run
+clkdiv_png: setup
+	scripts/clkdiv_flow.sh build/clkdiv && $(VENV)/bin/python scripts/layout_png.py build/clkdiv/results/sky130hd/sbq_clkdiv/base/6_final.gds doc/img/sbq_clkdiv_layout.png
 
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
