@@ -16,7 +16,7 @@ TEMP ?=
 corner_of = $(or $(filter tt ss_cold ff_hot,$(1)),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(1))
 at = $(if $(VDD),--at vdd=$(VDD) --at vagnd=$(shell python3 -c 'print($(VDD) / 2)'),) $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: setup gds layout png clkdiv_png test typical datasheet response response_transistors ringdown corners crossings mismatch noise_check stability power startup caps gmid sizes pytest signoff clean
+.PHONY: setup gds divider clkdiv layout png test typical datasheet response response_transistors ringdown corners crossings mismatch noise_check stability power startup caps gmid sizes pytest signoff clean
 
 setup: $(VENV)/.done
 
@@ -44,7 +44,7 @@ define side_by_side
 endef
 
 # CI's test command
-test: setup gds
+test: setup gds divider
 	/usr/bin/time -f "pytest: %U s user and %S s system CPU, %e s wall" $(VENV)/bin/python -m pytest -q tests
 	$(call side_by_side,$(CONFIG) $(CORES))
 
@@ -61,14 +61,22 @@ build/lvs/sbq_%.spice: cells/sbq_%.spice cells/sbq_ota.spice cells/sbq_tgate.spi
 layout: gds
 	$(call side_by_side,$(CORES))
 
-png: gds
+png: gds divider
 	for cell in $(DRAWN); do \
 	    $(VENV)/bin/python scripts/layout_png.py build/gds/$$cell.gds doc/img/$${cell}_layout.png || exit 1; \
 	done
+	$(VENV)/bin/python scripts/layout_png.py $(DIVIDER)/6_final.gds doc/img/sbq_clkdiv_layout.png
 
-# routed divider from its own flow run
-clkdiv_png: setup
-	scripts/clkdiv_flow.sh build/clkdiv && $(VENV)/bin/python scripts/layout_png.py build/clkdiv/results/sky130hd/sbq_clkdiv/base/6_final.gds doc/img/sbq_clkdiv_layout.png
+# channel B's divider through the stock flow, and its two benches
+DIVIDER := build/clkdiv/results/sky130hd/sbq_clkdiv/base
+
+divider: $(DIVIDER)/6_final.v
+
+$(DIVIDER)/6_final.v: rtl/sbq_clkdiv.sv flow/config.mk flow/sbq_clkdiv.sdc scripts/clkdiv_flow.sh
+	mkdir -p build && scripts/clkdiv_flow.sh build/clkdiv > build/clkdiv.log 2>&1 || { tail -30 build/clkdiv.log; exit 1; }
+
+clkdiv: setup divider
+	signoff sim $(CONFIG) clkdiv clkdiv_flow --corner tt --samples 0
 
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests

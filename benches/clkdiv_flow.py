@@ -51,6 +51,17 @@ def synthesis(path: Path) -> tuple[int, float]:
     return int(cells.group(1)), float(area.group(1))
 
 
+def routed_cells(path: Path) -> int:
+    """Logic cells of the routed netlist, with the clock tree and hold buffers, without taps and fill."""
+    if not path.is_file():
+        raise FlowError(f"{path} is missing")
+    names = re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+\S+\s*\(", path.read_text(), re.MULTILINE)
+    logic = [name for name in names if not re.match(r"sky130_fd_sc_hd__(tap|fill|decap)", name)]
+    if not logic:
+        raise FlowError(f"{path}: no cells")
+    return len(logic)
+
+
 def slack(text: str, name: str, log: Path) -> float:
     found = re.findall(rf"^{name} = (-?[0-9.]+)$", text, re.MULTILINE)
     if len(found) != 1:
@@ -84,6 +95,7 @@ def main() -> int:
         cells, area = synthesis(work / "reports" / DESIGN / "synth_stat.txt")
         figures["cells"] = cells
         figures["area_um2"] = area
+        figures["routed_cells"] = routed_cells(work / "results" / DESIGN / "6_final.v")
 
         # time each corner alone
         for corner in CORNERS:
@@ -104,6 +116,7 @@ def main() -> int:
         print(f"hold_slack_{corner}_ns = {figures[f'hold_slack_{corner}_ns']:.4f}")
     print(f"cells = {figures['cells']}")
     print(f"area_um2 = {figures['area_um2']:.2f}")
+    print(f"routed_cells = {figures['routed_cells']}")
     return 0
 
 

@@ -206,8 +206,9 @@ On a fresh machine these two commands do all of the set-up:
 | `make stability CORNER=ff` | the four OTA phase margins at one corner |
 | `make gds` | draws sbq_int1 and sbq_int2 into build/gds and writes the schematics that LVS reads into build/lvs |
 | `make layout` | `make gds`, then signoff/sbq_int1.toml and signoff/sbq_int2.toml side by side (DRC, LVS, extraction, ring-down) |
-| `make png` | the layout pictures doc/img/sbq_int1_layout.png and doc/img/sbq_int2_layout.png |
-| `make clkdiv_png` | runs the stock flow on sbq_clkdiv into build/clkdiv (about 2 minutes) and draws the routed divider into doc/img/sbq_clkdiv_layout.png |
+| `make png` | the layout pictures doc/img/sbq_int1_layout.png, doc/img/sbq_int2_layout.png and doc/img/sbq_clkdiv_layout.png |
+| `make divider` | runs the stock flow on sbq_clkdiv into build/clkdiv (about 2 minutes on two cores), which the clkdiv bench and `make divider_cosim` read |
+| `make clkdiv` | the clkdiv and clkdiv_flow benches |
 | `make response CORNER=ff` | the model bench at one corner and the model's magnitude against H(z), in build/response_CORNER.png |
 | `make response_transistors` | 50 mV tones at 200 Hz to 3.9 kHz on the transistors at tt, ss_cold and ff_hot beside the model and H(z), into doc/corners.md and doc/img/response.png (about 13 minutes, 35 CPU minutes) |
 | `make datasheet` | doc/datasheet.md from doc/datasheet.md.in and the records of the last runs (`make typical`, the three sign-off runs, and the sections of doc/corners.md); `ALLOW_MISSING=1` writes "not run" for a missing record |

@@ -406,3 +406,24 @@ sbq_int2 at ff_hot), against the 0.01 % and 0.1 % that a cheaper setting may cos
 model and response figures at tt by at most 0.001 dB. Refitting the committed 48-period records
 of every corner and a mismatch sample to their first 32 samples gave the same bounds. One
 extracted ring-down at tt now takes 163 s of CPU. No row, corner or sample count was dropped.
+
+## Model settling fixed to the 8 kHz clock
+
+The model took the time that each integrator has to settle as a parameter, set to half the 8 kHz
+period less the non-overlap gaps. Clocked by channel B's clock at code 1 (16 kHz), it would have
+settled each integrator for 62.4 us in a p1 of 31.25 us, and at code 31 for a sixteenth of its
+p1. The model now times p1 itself, from the rising edge of the clock that drives it to the falling
+edge that ends it, and subtracts only the gaps (0.1 us). At 8 kHz this gives exactly the former
+figure, so the model and response benches are unchanged. The clkdiv bench clocks two copies of the
+model, one with clk and one with clk_b, and fits model B's pole frequency at codes 1, 7 and 31.
+
+## Divider twice the plan's cell estimate
+
+The plan puts sbq_clkdiv at about 40 cells. Synthesis in the stock flow gives 80 cells
+(1058.5 um2), 28 of them flops: two that release the reset, fifteen that sample div (the two-flop
+synchroniser and the previous synchronised sample that the agreement rule compares against), five
+for the code in force, five for the count and the clk_b flop. The routed netlist holds 93 cells,
+with the clock tree and the delay cells of the hold repair. An estimate near 40 holds only if the
+agreement compares the synchroniser's first stage, which then feeds logic before it has had a
+period to resolve, so the estimate was wrong and the design keeps its three stages. The area is
+about 1 % of one channel's capacitor arrays.
