@@ -287,3 +287,30 @@ the measured figures.
      - minor
      - The Miller capacitor is called Cm in the documents.
      - none needed
+
+Review of the plan for the divider
+----------------------------------
+
+The plan for channel B's clock was read against CI's CPU budget before the divider was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 30 27
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A transistor-level divider in every ring-down of channel B holds about seven times the
+       devices of one channel and about 1,700 mclk edges of fine time steps, near half an hour of
+       CPU a run, so channel B's benches at three corners would cost 2 to 4 CPU hours.
+     - moderate
+     - The divider stays logic in the channel's runs. ngspice runs the flow's gate-level netlist in
+       d_cosim with Icarus, and clk_b leaves it through the output buffer cell that the flow
+       placed, simulated as the kit's transistor netlist, so that the clock generator sees a real
+       cell's edge and load. The whole divider as transistors at code 1 becomes a recorded make
+       target.
+     - ``make divider_cosim``: the routed netlist in d_cosim through its transistor output buffer
+       into one sbq_clkgen at codes 1 and 7 (doc/corners.md); the clkdiv bench for the netlist's
+       function. ringdown_b on the same path and ``make divider_transistors`` come with the second
+       channel.

@@ -64,13 +64,13 @@ class ModelParameters:
     ota2: Amplifier
     gap_s: float
 
-    def plusargs(self) -> list:
-        """Values for the testbench's parameters, as iverilog -P options."""
+    def plusargs(self, top: str = "sbq_biquad_tb") -> list:
+        """Values for a testbench's parameters, as iverilog -P options."""
         values = dict(asdict(self.capacitors))
         values.update(gain1=self.ota1.gain, gbw1=self.ota1.gbw_hz, unity1=self.ota1.unity_hz,
                       gain2=self.ota2.gain, gbw2=self.ota2.gbw_hz, unity2=self.ota2.unity_hz,
                       gap=self.gap_s)
-        return [f"-Psbq_biquad_tb.{name.upper()}={value:.12g}" for name, value in values.items()]
+        return [f"-P{top}.{name.upper()}={value:.12g}" for name, value in values.items()]
 
 
 def spice_value(text: str) -> float:

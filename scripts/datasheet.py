@@ -94,6 +94,25 @@ RESPONSE_FIGURES = [
     ("model_gap_db", "Transistors against the model at 3 kHz (dB)", "model_gap", 3),
 ]
 
+# figure of the divider's benches, label, row of the specification that limits it or the bench's own bound, decimals
+DIVIDER_FIGURES = [
+    ("clkdiv", "failures", "Failures of the self-checking bench and the reset test, RTL and netlist", "clkdiv_bench", 0),
+    ("clkdiv", "unknown_outputs", "Unknown outputs after reset, RTL and netlist", "clkdiv_reset", 0),
+    ("clkdiv", "f0_b_code1_hz", "Model B's pole frequency at code 1 (Hz)", "3266.08 within 0.1 % (in failures)", 2),
+    ("clkdiv", "f0_b_code7_hz", "Model B's pole frequency at code 7 (Hz)", "816.52 within 0.1 % (in failures)", 2),
+    ("clkdiv", "f0_b_code31_hz", "Model B's pole frequency at code 31 (Hz)", "204.13 within 0.1 % (in failures)",
+     2),
+    ("clkdiv_flow", "cells", "Cells after synthesis", None, 0),
+    ("clkdiv_flow", "area_um2", "Cell area after synthesis (um2)", None, 1),
+    ("clkdiv_flow", "routed_cells", "Cells of the routed netlist, with the clock tree and hold repair", None, 0),
+    ("clkdiv_flow", "route_violations", "Detailed-routing violations", "clkdiv_route", 0),
+    ("clkdiv_flow", "antenna_violations", "Antenna violations", "clkdiv_antenna", 0),
+    ("clkdiv_flow", "setup_slack_slow_ns", "Worst setup slack, slow, 5 % derate (ns)", "clkdiv_setup_slow", 1),
+    ("clkdiv_flow", "hold_slack_slow_ns", "Worst hold slack, slow, 5 % derate (ns)", "clkdiv_hold_slow", 3),
+    ("clkdiv_flow", "setup_slack_fast_ns", "Worst setup slack, fast, 5 % derate (ns)", "clkdiv_setup_fast", 1),
+    ("clkdiv_flow", "hold_slack_fast_ns", "Worst hold slack, fast, 5 % derate (ns)", "clkdiv_hold_fast", 3),
+]
+
 NOISE_FIGURES = [
     ("ktc_cc_uvrms", "kT/C of CC (uV rms)", None, 0),
     ("ktc_cd_uvrms", "kT/C of CD (uV rms)", None, 0),
@@ -502,6 +521,21 @@ def bench_table(records: Records, bench: str, figures) -> str:
     return table(["Figure", "Limit", *corners], rows)
 
 
+def divider(records: Records) -> str:
+    _, _, specs = limits(records.root, CONFIGS[0][2])
+    logs = {bench: records.log(f"{SCHEMATIC}/{bench}/tt/command.log", "make signoff")
+            for bench in ("clkdiv", "clkdiv_flow")}
+    rows = []
+    for bench, name, label, row, decimals in DIVIDER_FIGURES:
+        limit = limit_text(specs[row]) if row in specs else row or ""
+        rows.append([label, limit, fixed(logs[bench][name], decimals) if logs[bench] else NOT_RUN])
+    return (table(["Figure", "Limit", "Value"], rows) + "\n\nThe figures are from the clkdiv and clkdiv_flow benches "
+            "of `signoff run signoff/shiftlessbiquad.toml`. The clkdiv bench runs in Icarus on the RTL and on the "
+            "flow's routed netlist with the kit's cell models. clkdiv_flow runs the flow again and reads the slack "
+            "in OpenSTA with one corner loaded at a time, slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C), "
+            "on the routed parasitics.")
+
+
 def agnd_error(records: Records) -> str:
     log = records.log(f"{SCHEMATIC}/power/tt/run.log", "make signoff")
     run = "power bench of `signoff run signoff/shiftlessbiquad.toml`, on the schematic"
@@ -570,6 +604,10 @@ def build_page(root: Path, allow_missing: bool = False) -> str:
                                   "are the model's curve and H(z) with the poles fitted at each corner in the same "
                                   "run. The lower panel gives the schematic against the model."),
         "noise": bench_table(records, "noise", NOISE_FIGURES),
+        "divider": divider(records),
+        "layout_clkdiv_figure": curve(records, "doc/img/sbq_clkdiv_layout.png", "make png",
+                                       "img/sbq_clkdiv_layout.png", "Routed sbq_clkdiv",
+                                       "The picture is drawn by `make png` from the flow's GDS of `make divider`."),
         "layout_int1_figure": curve(records, "doc/img/sbq_int1_layout.png", "make png", "img/sbq_int1_layout.png",
                                      "Layout of sbq_int1",
                                      "The picture is drawn by `make png` from build/gds/sbq_int1.gds."),

@@ -425,5 +425,5 @@ synchroniser and the previous synchronised sample that the agreement rule compar
 for the code in force, five for the count and the clk_b flop. The routed netlist holds 93 cells,
 with the clock tree and the delay cells of the hold repair. An estimate near 40 holds only if the
 agreement compares the synchroniser's first stage, which then feeds logic before it has had a
-period to resolve, so the estimate was wrong and the design keeps its three stages. The area is
-about 1 % of one channel's capacitor arrays.
+period to resolve, so the estimate was wrong and the design keeps its three stages. The routed
+block is 60 um square, about 6 % of one drawn integrator.
