@@ -93,9 +93,9 @@ agnd - 0.4 V, at -40 C and at 105 C at each corner. The least margin is 19 mV fo
 
 The runs of sbq_int1 and sbq_int2 end with SIGNOFF PASS, with zero DRC errors in Magic and
 KLayout, an LVS match, every f0 and Q row met and their planted layout faults caught. The run of
-signoff/shiftlessbiquad.toml ends with SIGNOFF OPEN, because the rows of the second channel and its
-divider are not built yet and stand in signoff/pending. Every binding row of the first channel is
-met, and its planted faults are caught. Of the two stretch rows, which gate nothing, the noise
+signoff/shiftlessbiquad.toml ends with SIGNOFF OPEN, because the rows of the second channel are not
+built yet and stand in signoff/pending. Every binding row of the first channel and of the divider
+is met, and their planted faults are caught. Of the two stretch rows, which gate nothing, the noise
 estimate is met and the model's magnitude is missed, and signoff/pending lists that miss and the
 noise margin at ff_hot that the time-domain check does not confirm.
 
@@ -178,20 +178,73 @@ met on the way with its fix.
 | ibias | input | 1 uA bench current into the bias mirror |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
+## Divider
+
+Channel B of the two-channel IP runs on clk_b, which sbq_clkdiv (rtl/sbq_clkdiv.sv) divides from
+the 64 kHz master clock mclk. It is synthesisable SystemVerilog clocked by mclk alone, and
+scripts/clkdiv_flow.sh takes it through the stock OpenROAD flow on the sky130hd cells
+(flow/config.mk and flow/sbq_clkdiv.sdc), repairing at the slow corner (ss, 1.60 V, -40 C) and the
+fast one (ff, 1.95 V, -40 C).
+
+| Port | Direction | Description |
+|---|---|---|
+| mclk | input | 64 kHz master clock |
+| rst | input | channel B's reset, active high, asynchronous to mclk |
+| div[4:0] | input | division code, asynchronous to mclk |
+| clk_b | output | channel B's clock, fs_b = 32 kHz / (div + 1) |
+| VDD, VSS | supply | standard-cell supplies of the routed block |
+
+| Behaviour | Rule |
+|---|---|
+| Reset | rst clears the counter and forces clk_b low at once, and is released through two flops of mclk |
+| Division | clk_b toggles every div + 1 mclk periods, with 50 % duty |
+| Code change | div passes through two flops, and a new code is taken at a half-period boundary once two successive synchronised samples agree |
+| Hold | code 0 stops clk_b low at the next boundary, and a non-zero code restarts it with a whole low half period |
+| Output | clk_b comes straight from a flop, through the output buffer that the flow places |
+
+The clkdiv bench (Icarus) runs a self-checking testbench on the RTL and on the flow's routed netlist
+with the kit's cell models. It compares clk_b at every mclk period with the rules above, checks
+each half period against the codes given and the duty, changes the code at each eighth of the mclk
+period and once split across an mclk edge, holds and restarts, and asserts rst in the middle of a
+period. Two copies of the real-number model run beside it, A on clk and B on clk_b, and model B's
+fitted pole frequency must lie within 0.1 % of 0.20413 fs_b at codes 1, 7 and 31. The reset test
+starts both views from power-up with every input held, at codes 0, 1, 7 and 31, once with rst
+held from the start and once with rst asserted on unknown flops, and counts every unknown on
+clk_b. The clkdiv_flow bench runs the flow again and reads the slack in OpenSTA with one corner
+loaded at a time and a 5 % derate (1.05 late, 0.95 early).
+
+| Figure | Limit | Value |
+|---|---|---|
+| Failures of the self-checking bench and the reset test | 0 | 0 |
+| Unknown outputs after reset | 0 | 0 |
+| Model B's pole frequency at codes 1, 7 and 31 (Hz) | 0.20413 fs_b within 0.1 % | 3266.93, 816.73, 204.18 |
+| Cells and cell area after synthesis | | 80 cells (28 flops), 1058.5 um2 |
+| Cells of the routed netlist | | 93, with the clock tree and the hold repair, in a 60 um square |
+| Detailed-routing and antenna violations | 0 | 0 and 0 |
+| Worst setup slack, slow and fast (ns) | at least 0 | 12498.2 and 12499.4 |
+| Worst hold slack, slow and fast (ns) | at least 0 | 0.245 and 0.152 |
+
+Every figure in this table is from `make clkdiv` (the clkdiv and clkdiv_flow benches through
+`signoff sim`), and the same two benches run in `signoff run signoff/shiftlessbiquad.toml`. The
+worst hold path at fast is the removal of the released reset. The plan counted about 40 cells,
+and the design notes explain the difference. The routed block is drawn in
+[doc/img/sbq_clkdiv_layout.png](doc/img/sbq_clkdiv_layout.png).
+
 ## Setting up and running
 
 The project needs the machine's own sign-off command `signoff`, which judges every row of the
 specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every
 failure is on the pending list, signoff/pending. You also need ngspice 45 with the SKY130 kit under
 $PDK_ROOT, Magic (its sky130 device generators draw the transistors, resistor and Miller capacitor
-of both integrators), Icarus Verilog (iverilog and vvp, for the model), Python 3.11 with venv, and make.
-signoff runs KLayout and netgen itself. The Python packages (numpy, scipy, pytest, matplotlib and
+of both integrators), Icarus Verilog (iverilog and vvp, for the model and the divider), the
+OpenROAD flow scripts under $FLOW_HOME with the sky130hd platform (yosys, openroad and sta, for the
+divider), Python 3.11 with venv, and make. signoff runs KLayout and netgen itself. The Python packages (numpy, scipy, pytest, matplotlib and
 gdstk) are installed into build/venv by the make targets.
 
 On a fresh machine these two commands do all of the set-up:
 
     make typical    # the ring-down, tone and stability benches at tt
-    make test       # pytest, both integrator layouts, the three sign-off runs, then the pending list
+    make test       # pytest, both integrator layouts, the divider through the flow, the three sign-off runs, then the pending list
 
 `make test` is the test command that CI runs.
 
@@ -223,9 +276,11 @@ run with `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`.
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit a block; the capacitor arrays are typed out by scripts/gen_caps.py |
-| benches | the sign-off benches (ngspice decks, post scripts and command benches) and benches/blocks |
+| benches | the sign-off benches (ngspice decks, post scripts, command benches and the divider's Icarus testbenches) and benches/blocks |
 | model | the real-number model of the filter and its Icarus testbench |
+| rtl | channel B's divider, sbq_clkdiv |
+| flow | the divider's configuration and constraints for the stock flow, and its OpenSTA script |
 | sbq | the measurement code: record reading, the ring-down and tone fits, figures, the model's parameters and the noise estimate |
-| scripts | gm/ID tables, OTA sizing, the capacitor array generator, the layouts of both integrators and their tiles, the datasheet generator, the response plot, the corner report |
+| scripts | the divider's flow script, gm/ID tables, OTA sizing, the capacitor array generator, the layouts of both integrators and their tiles, the datasheet generator, the response plot, the corner report |
 | signoff | the sign-off configurations of the filter and of each drawn integrator, the locked limits and the pending list |
 | tests | pytest tests; tests/cases holds the records the project wrote for them, tests/faults the planted faults |
