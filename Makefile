@@ -16,7 +16,7 @@ TEMP ?=
 corner_of = $(or $(filter tt ss_cold ff_hot,$(1)),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(1))
 at = $(if $(VDD),--at vdd=$(VDD) --at vagnd=$(shell python3 -c 'print($(VDD) / 2)'),) $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: setup gds layout png test typical datasheet response response_transistors ringdown corners crossings mismatch noise_check stability power startup caps gmid sizes pytest signoff clean
+.PHONY: setup gds layout png test typical datasheet response response_transistors ringdown corners crossings mismatch noise_check stability power startup caps gmid sizes pytest signoff divider_cosim clean
 
 setup: $(VENV)/.done
 
@@ -124,6 +124,21 @@ gmid: setup
 
 sizes: gmid
 	python3 scripts/size_ota.py
+
+# channel B's divider as routed, its gates in d_cosim and its output buffer in transistors, driving sbq_clkgen
+CLKDIV_NETLIST := build/clkdiv/results/sky130hd/sbq_clkdiv/base/6_final.v
+
+divider_cosim: setup $(CLKDIV_NETLIST)
+	python3 scripts/divider_cosim.py $(CLKDIV_NETLIST)
+
+# routed netlist from the stock flow, only when missing
+$(CLKDIV_NETLIST):
+	if [ -f scripts/clkdiv_flow.sh ]; then \
+	    bash scripts/clkdiv_flow.sh; \
+	else \
+	    TMPDIR=/tmp $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/clkdiv NUM_CORES=2; \
+	fi
+	test -f $@
 
 clean:
 	rm -rf build/signoff build/gmid build/gds build/lvs build/magic build/logs
