@@ -16,7 +16,7 @@ TEMP ?=
 corner_of = $(or $(filter tt ss_cold ff_hot,$(1)),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(1))
 at = $(if $(VDD),--at vdd=$(VDD) --at vagnd=$(shell python3 -c 'print($(VDD) / 2)'),) $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: setup gds divider clkdiv layout png test typical datasheet response response_transistors ringdown corners crossings mismatch noise_check stability power startup caps gmid sizes pytest signoff clean
+.PHONY: setup gds divider clkdiv layout png test typical datasheet response response_transistors ringdown corners crossings mismatch noise_check stability power startup caps gmid sizes pytest signoff divider_cosim clean
 
 setup: $(VENV)/.done
 
@@ -136,6 +136,10 @@ gmid: setup
 
 sizes: gmid
 	python3 scripts/size_ota.py
+
+# channel B's divider as routed, its gates in d_cosim and its output buffer in transistors, driving sbq_clkgen
+divider_cosim: setup divider
+	python3 scripts/divider_cosim.py $(DIVIDER)/6_final.v
 
 clean:
 	rm -rf build/signoff build/gmid build/gds build/lvs build/magic build/logs
