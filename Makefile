@@ -139,7 +139,7 @@ sizes: gmid
 
 # channel B's divider as routed, its gates in d_cosim and its output buffer in transistors, driving sbq_clkgen
 divider_cosim: setup divider
-	python3 scripts/divider_cosim.py $(DIVIDER)/6_final.v
+	python3 scripts/corners_report.py divider_cosim
 
 clean:
 	rm -rf build/signoff build/gmid build/gds build/lvs build/magic build/logs

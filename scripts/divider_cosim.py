@@ -102,6 +102,7 @@ def write_cosim(netlist, folder, port="clk_b"):
     top = f"{module}_cosim"
     buffer = output_buffer(text, port)
     inner = buffer["net"]
+    print(f"divider_cosim: {port} leaves through {buffer['name']} ({buffer['cell']}) in transistors", flush=True)
     if not re.fullmatch(r"\w+", inner):
         raise RecordError(f"the net {inner} into {buffer['name']} can't become a port")
 
