@@ -56,8 +56,8 @@ def figure(log: str, name: str, what: str) -> int:
 def compile_bench(folder: Path, name: str, top: str, sources, gate_level: bool, options=()) -> Path:
     image = folder / f"{name}.vvp"
     defines = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"] if gate_level else []
-    run(["iverilog", "-g2012", *defines, "-o", str(image), "-s", top, *options, *map(str, sources)], folder,
-        f"{name}_compile")
+    run(["iverilog", "-g2012", *defines, "-I", str(MODEL.parent), "-o", str(image), "-s", top, *options,
+         *map(str, sources)], folder, f"{name}_compile")
     return image
 
 

@@ -3,20 +3,7 @@
 
 module sbq_clkdiv_tb;
 
-    parameter real C = 0.0;
-    parameter real G = 0.0;
-    parameter real D = 0.0;
-    parameter real F = 0.0;
-    parameter real I = 0.0;
-    parameter real P1 = 0.0;
-    parameter real P2 = 0.0;
-    parameter real GAIN1 = 0.0;
-    parameter real GBW1 = 0.0;
-    parameter real GAIN2 = 0.0;
-    parameter real GBW2 = 0.0;
-    parameter real UNITY1 = 0.0;
-    parameter real UNITY2 = 0.0;
-    parameter real GAP = 0.0;
+    `include "sbq_biquad_parameters.svh"
 
     localparam realtime MCLK_PERIOD = 15625.0;
     localparam realtime CLK_HALF = 62500.0;
@@ -47,17 +34,13 @@ module sbq_clkdiv_tb;
     sbq_clkdiv dut (.mclk(mclk), .rst(rst), .div(div), .clk_b(clk_b));
 
     sbq_biquad_model #(
-        .C(C), .G(G), .D(D), .F(F), .I(I), .P1(P1), .P2(P2),
-        .GAIN1(GAIN1), .GBW1(GBW1), .GAIN2(GAIN2), .GBW2(GBW2),
-        .UNITY1(UNITY1), .UNITY2(UNITY2), .GAP(GAP)
+        `SBQ_BIQUAD_PARAMETERS
     ) model_a (
         .clk(clk), .rst(rst_a), .vh(vh_a), .vh_slope(slope), .v1(v1_a), .vout(vout_a)
     );
 
     sbq_biquad_model #(
-        .C(C), .G(G), .D(D), .F(F), .I(I), .P1(P1), .P2(P2),
-        .GAIN1(GAIN1), .GBW1(GBW1), .GAIN2(GAIN2), .GBW2(GBW2),
-        .UNITY1(UNITY1), .UNITY2(UNITY2), .GAP(GAP)
+        `SBQ_BIQUAD_PARAMETERS
     ) model_b (
         .clk(clk_b), .rst(rst), .vh(vh_b), .vh_slope(slope), .v1(v1_b), .vout(vout_b)
     );

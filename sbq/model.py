@@ -236,8 +236,8 @@ def run_model(parameters: ModelParameters, reset, vh, slope, folder: Path, name:
     write_stimulus(stimulus, reset, vh, slope)
     response.unlink(missing_ok=True)
 
-    compile_command = ["iverilog", "-g2012", "-o", str(image), "-s", "sbq_biquad_tb", *parameters.plusargs(),
-                       str(model), str(TESTBENCH)]
+    compile_command = ["iverilog", "-g2012", "-I", str(TESTBENCH.parent), "-o", str(image), "-s", "sbq_biquad_tb",
+                       *parameters.plusargs(), str(model), str(TESTBENCH)]
     for command in (compile_command,
                     ["vvp", "-n", str(image), f"+stimulus={stimulus}", f"+response={response}"]):
         try:
