@@ -150,9 +150,14 @@ capped at 1 us) takes 163 s of CPU time on one thread for sbq_int1 and about as 
 (`signoff sim signoff/sbq_int1.toml ringdown --corner tt --samples 0`), and the response bench
 takes about 150 s a corner. CI must also fit a machine of two cores within 120 minutes, so `make
 test` is held to 180 CPU minutes. On 8 cores, from a clean clone with an empty HOME, `make test`
-took 1416 s of wall time and 171 CPU minutes (10179 s user and 70 s system), as .ci/run printed
-it. pytest took 31 s of CPU, and the three sign-off runs, side by side, took 64, 53 and 53 CPU
-minutes (signoff/shiftlessbiquad.toml, signoff/sbq_int1.toml and signoff/sbq_int2.toml). The runs
+took 1423 s of wall time and 152 CPU minutes (9007 s user and 84 s system), as .ci/run printed
+it. pytest took 33 s of CPU, and the three sign-off runs, side by side, took 58, 45 and 45 CPU
+minutes (signoff/shiftlessbiquad.toml, signoff/sbq_int1.toml and signoff/sbq_int2.toml). The
+remaining 3 CPU minutes go to the venv, the layouts and `make divider` (about 2 CPU minutes).
+Within the first sign-off run the clkdiv_flow bench runs the flow again (291 s of wall time there,
+about 100 s alone) and the clkdiv bench takes about 2 s. Two runs of the previous main, without the
+divider, took 164 and 171 CPU minutes on the same machine, so the CPU time of one call varies by
+about a tenth with the machine's load. The runs
 share the cores with their own parallel jobs, which inflates the CPU time of each simulation by
 about half against a run alone, so a machine of two cores should spend less.
 
@@ -224,9 +229,13 @@ loaded at a time and a 5 % derate (1.05 late, 0.95 early).
 | Worst setup slack, slow and fast (ns) | at least 0 | 12498.2 and 12499.4 |
 | Worst hold slack, slow and fast (ns) | at least 0 | 0.245 and 0.152 |
 
-Every figure in this table is from `make clkdiv` (the clkdiv and clkdiv_flow benches through
-`signoff sim`), and the same two benches run in `signoff run signoff/shiftlessbiquad.toml`. The
-worst hold path at fast is the removal of the released reset. The plan counted about 40 cells,
+Every figure in this table was printed by the clkdiv and clkdiv_flow benches of `signoff run
+signoff/shiftlessbiquad.toml` in `make test`, and `make clkdiv` prints the same. The worst hold path
+at fast is the removal of the released reset. `make divider_cosim` runs the routed netlist in
+ngspice's d_cosim with clk_b leaving through the flow's output buffer as the kit's transistor
+netlist, into one sbq_clkgen at tt. At codes 1 and 7 the shortest gap between any p1 and any p2
+line is 10.82 and 10.80 ns, each half period of p1 and p2 falls short of (div + 1) mclk periods by
+15.1 ns, and the runs took 19.5 and 24.9 s of CPU time (doc/corners.md). The plan counted about 40 cells,
 and the design notes explain the difference. The routed block is drawn in
 [doc/img/sbq_clkdiv_layout.png](doc/img/sbq_clkdiv_layout.png).
 

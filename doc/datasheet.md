@@ -400,3 +400,70 @@ sbq_int2 measures 339.85 um x 176.19 um. Its array holds CB (12 units), CD (15),
 (one unit and one of 12.23 um x 12.84 um) in common centroid, with CF at the centre and CB and CD
 interleaved. In the extracted netlist v1 has no coupling to vg or shared_ground, and cd_signal has
 0.32 fF to vg (`signoff extract signoff/sbq_int2.toml sbq_int2`).
+
+## Divider
+
+Channel B of the two-channel IP runs on clk_b, which sbq_clkdiv divides from a 64 kHz master clock
+mclk. The divider is synthesisable SystemVerilog clocked by mclk alone, laid out by the stock
+OpenROAD flow on the sky130hd cells (`make divider`). Each half period of clk_b lasts exactly
+div + 1 periods of mclk, so fs_b = 32 kHz / (div + 1), and channel B's pole frequency follows as
+0.20413 fs_b with the Q and gain of channel A.
+
+| Port | Direction | Description |
+|---|---|---|
+| mclk | input | 64 kHz master clock, its rising edges half an mclk period away from the edges of clk |
+| rst | input | channel B's reset, active high, asynchronous to mclk |
+| div[4:0] | input | division code, asynchronous to mclk |
+| clk_b | output | channel B's clock, straight from a flop through the output buffer |
+| VDD, VSS | supply | standard-cell supplies of the routed block, 1.62 to 1.98 V |
+
+| Behaviour | Rule |
+|---|---|
+| Reset | rst clears the counter and forces clk_b low at once, and is released through two flops of mclk |
+| Division | clk_b toggles every div + 1 mclk periods, with 50 % duty |
+| Code change | div passes through two flops, and a new code is taken at a half-period boundary once two successive synchronised samples agree, so a half period is never shorter than the shorter of the old and new ones |
+| Hold | code 0 stops clk_b low at the next boundary, and a non-zero code restarts it with a whole low half period |
+| Latency | a new code can start a half period from the fourth rising edge of mclk that samples it, at the first boundary from there on |
+| Start after rst | clk_b first rises div + 1 mclk periods after the sixth rising edge of mclk that follows the release of rst |
+
+| Code | fs_b (kHz) | Channel B f0 (Hz) |
+|---|---|---|
+| 0 | held low | held |
+| 1 | 16 | 3266 |
+| 3 | 8 | 1633 |
+| 7 | 4 | 816.5 |
+| 31 | 1 | 204.1 |
+
+div and rst may change at any time against mclk, because each passes through two flops before it
+acts. The flow's constraints give them a nominal input delay of 20 % of the mclk period.
+
+| Figure | Limit | Value |
+|---|---|---|
+| Failures of the self-checking bench and the reset test, RTL and netlist | at most 0 | 0 |
+| Unknown outputs after reset, RTL and netlist | at most 0 | 0 |
+| Model B's pole frequency at code 1 (Hz) | 3266.08 within 0.1 % (in failures) | 3266.93 |
+| Model B's pole frequency at code 7 (Hz) | 816.52 within 0.1 % (in failures) | 816.73 |
+| Model B's pole frequency at code 31 (Hz) | 204.13 within 0.1 % (in failures) | 204.18 |
+| Cells after synthesis |  | 80 |
+| Cell area after synthesis (um2) |  | 1058.5 |
+| Cells of the routed netlist, with the clock tree and hold repair |  | 93 |
+| Detailed-routing violations | at most 0 | 0 |
+| Antenna violations | at most 0 | 0 |
+| Worst setup slack, slow, 5 % derate (ns) | at least 0 | 12498.2 |
+| Worst hold slack, slow, 5 % derate (ns) | at least 0 | 0.245 |
+| Worst setup slack, fast, 5 % derate (ns) | at least 0 | 12499.4 |
+| Worst hold slack, fast, 5 % derate (ns) | at least 0 | 0.152 |
+
+The figures are from the clkdiv and clkdiv_flow benches of `signoff run
+signoff/shiftlessbiquad.toml`. The clkdiv bench runs in Icarus on the RTL and on the flow's routed
+netlist with the kit's cell models. clkdiv_flow runs the flow again and reads the slack in OpenSTA
+with one corner loaded at a time, slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C), on the
+routed parasitics.
+
+`make divider_cosim` runs the routed netlist in ngspice's d_cosim, with clk_b leaving through the
+output buffer that the flow placed, simulated as the kit's transistor netlist, into one sbq_clkgen
+at codes 1 and 7. doc/corners.md gives the half periods of p1 and p2 and the gaps between them.
+
+![Routed sbq_clkdiv](img/sbq_clkdiv_layout.png)
+
+The picture is drawn by `make png` from the flow's GDS of `make divider`.
