@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from model import GAP, NOMINAL_CAPACITANCE, NOMINAL_DW  # noqa: E402
 from sbq.fit import RecordError  # noqa: E402
 from sbq.model import MODEL, Amplifier, ModelParameters, capacitor_ratios  # noqa: E402
 
@@ -20,14 +21,9 @@ BENCH = ROOT / "benches" / "clkdiv_tb.sv"
 RESET_BENCH = ROOT / "benches" / "clkdiv_reset_tb.sv"
 ARRAYS = [ROOT / "cells" / "sbq_cap_int1.spice", ROOT / "cells" / "sbq_cap_int2.spice"]
 
-# MIM constants for the ratios, nominal because the ratios hardly move with them
-NOMINAL_DW = 0.15
-NOMINAL_CAPACITANCE = 2e-15
-
 # OTAs as the model bench reads them at tt (signoff sim signoff/shiftlessbiquad.toml model --corner tt)
 OTA1 = Amplifier(gain=10 ** (96.7 / 20), gbw_hz=225e3, unity_hz=228.6e3)
 OTA2 = Amplifier(gain=10 ** (96.7 / 20), gbw_hz=232e3, unity_hz=228.8e3)
-GAP = 100e-9
 
 RESET_CODES = (0, 1, 7, 31)
 RUN_LIMIT = 300
@@ -72,7 +68,7 @@ def main() -> int:
             if not path.is_file():
                 raise RecordError(f"{path} is missing (make divider builds the netlist)")
 
-        # model parameters from the arrays as drawn in the schematics
+        # model parameters from the arrays as drawn in the schematics, with the model bench's nominal MIM constants
         text = "".join(path.read_text() for path in ARRAYS)
         parameters = ModelParameters(capacitor_ratios(text, NOMINAL_DW, NOMINAL_CAPACITANCE), OTA1, OTA2, GAP)
         views = {"rtl": [RTL], "netlist": [NETLIST, CELLS / "primitives.v", CELLS / "sky130_fd_sc_hd.v"]}

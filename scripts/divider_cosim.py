@@ -21,7 +21,7 @@ NETLIST = ROOT / "build/clkdiv/results/sky130hd/sbq_clkdiv/base/6_final.v"
 TEMPLATE = ROOT / "benches/divider_cosim.sp"
 OUTPUT = ROOT / "build/divider_cosim"
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "PDK_ROOT is unset"))
 CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd"
 MODELS = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 IVERILOG = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
@@ -288,6 +288,8 @@ def main():
     parser.add_argument("netlist", nargs="?", type=Path, default=NETLIST)
     parser.add_argument("--codes", type=int, nargs="+", default=CODES)
     arguments = parser.parse_args()
+    if not (PDK_ROOT / "sky130A").is_dir():
+        sys.exit(f"divider_cosim: no sky130A kit under {PDK_ROOT}")
     if not arguments.netlist.is_file():
         sys.exit(f"divider_cosim: {arguments.netlist} is missing, run the flow first")
 
