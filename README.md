@@ -235,7 +235,7 @@ at fast is the removal of the released reset. `make divider_cosim` runs the rout
 ngspice's d_cosim with clk_b leaving through the flow's output buffer as the kit's transistor
 netlist, into one sbq_clkgen at tt. At codes 1 and 7 the shortest gap between any p1 and any p2
 line is 10.82 and 10.80 ns, each half period of p1 and p2 falls short of (div + 1) mclk periods by
-15.1 ns, and the runs took 19.5 and 24.9 s of CPU time (doc/corners.md). The plan counted about 40 cells,
+15.1 ns, and the runs took 21.9 and 27.2 s of CPU time (doc/corners.md). The plan counted about 40 cells,
 and the design notes explain the difference. The routed block is drawn in
 [doc/img/sbq_clkdiv_layout.png](doc/img/sbq_clkdiv_layout.png).
 
