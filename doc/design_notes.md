@@ -427,3 +427,12 @@ with the clock tree and the delay cells of the hold repair. An estimate near 40 
 agreement compares the synchroniser's first stage, which then feeds logic before it has had a
 period to resolve, so the estimate was wrong and the design keeps its three stages. The routed
 block is 60 um square, about 6 % of one drawn integrator.
+
+## Split code change timed on the reference
+
+The clkdiv testbench first timed its code change split across an mclk edge from its own reference
+of the boundaries. With the planted fault (the code taken without the agreeing sample) the divider's
+boundaries move one mclk period early, so the mixed sample never met a boundary and only the late
+take caught the fault. The split is now timed from the last edge of clk_b itself, two edges ahead
+of the boundary that the output shows, and the fault then also gives a half period of 32 mclk
+periods, a code never given.
