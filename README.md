@@ -149,15 +149,16 @@ One ring-down of the filter with an extracted integrator at tt (39 clock periods
 capped at 1 us) takes 163 s of CPU time on one thread for sbq_int1 and about as long for sbq_int2
 (`signoff sim signoff/sbq_int1.toml ringdown --corner tt --samples 0`), and the response bench
 takes about 150 s a corner. CI must also fit a machine of two cores within 120 minutes, so `make
-test` is held to 180 CPU minutes. On 8 cores, from a clean clone with an empty HOME, `make test`
-took 1423 s of wall time and 152 CPU minutes (9007 s user and 84 s system), as .ci/run printed
-it. pytest took 33 s of CPU, and the three sign-off runs, side by side, took 58, 45 and 45 CPU
-minutes (signoff/shiftlessbiquad.toml, signoff/sbq_int1.toml and signoff/sbq_int2.toml). The
-remaining 3 CPU minutes go to the venv, the layouts and `make divider` (about 2 CPU minutes).
-Within the first sign-off run the clkdiv_flow bench runs the flow again (291 s of wall time there,
-about 100 s alone) and the clkdiv bench takes about 2 s. Two runs of the previous main, without the
-divider, took 164 and 171 CPU minutes on the same machine, so the CPU time of one call varies by
-about a tenth with the machine's load. The runs
+test` is held to 180 CPU minutes. On 8 cores, from a clean clone with an empty HOME, the last run
+of `make test` took 747 s of wall time and 71 CPU minutes (4210 s user and 64 s system), as .ci/run
+printed it. pytest took 21 s of CPU, and the three sign-off runs, side by side, took 30, 19 and 19
+CPU minutes (signoff/shiftlessbiquad.toml, signoff/sbq_int1.toml and signoff/sbq_int2.toml). The
+remaining 2 CPU minutes go to the venv, the layouts and `make divider`. Within the first sign-off
+run the clkdiv_flow bench runs the flow again (about 100 s alone) and the clkdiv bench takes about
+2 s. An earlier run of the same tests on this machine took 1423 s of wall time and 152 CPU minutes
+(58, 45 and 45 for the three sign-off runs), and two runs of the previous main, without the
+divider, took 164 and 171 CPU minutes, so the CPU time of one call varies by up to a factor of two
+between runs here; the cause was not measured, and the budget is held against the highest figure. The runs
 share the cores with their own parallel jobs, which inflates the CPU time of each simulation by
 about half against a run alone, so a machine of two cores should spend less.
 
