@@ -149,9 +149,9 @@ One ring-down of the filter with an extracted integrator at tt (39 clock periods
 capped at 1 us) takes 163 s of CPU time on one thread for sbq_int1 and about as long for sbq_int2
 (`signoff sim signoff/sbq_int1.toml ringdown --corner tt --samples 0`), and the response bench
 takes about 150 s a corner. CI must also fit a machine of two cores within 120 minutes, so `make
-test` is held to 180 CPU minutes. On 8 cores, from a clean clone with an empty HOME, the last run
-of `make test` took 747 s of wall time and 71 CPU minutes (4210 s user and 64 s system), as .ci/run
-printed it. pytest took 21 s of CPU, and the three sign-off runs, side by side, took 30, 19 and 19
+test` is held to 180 CPU minutes. On 8 cores, from a clean clone with an empty HOME, one run of
+`make test` took 747 s of wall time and 71 CPU minutes (4210 s user and 64 s system), as .ci/run
+printed it, and the next, with only this paragraph changed, 667 s and 64 CPU minutes. pytest took 21 s of CPU, and the three sign-off runs, side by side, took 30, 19 and 19
 CPU minutes (signoff/shiftlessbiquad.toml, signoff/sbq_int1.toml and signoff/sbq_int2.toml). The
 remaining 2 CPU minutes go to the venv, the layouts and `make divider`. Within the first sign-off
 run the clkdiv_flow bench runs the flow again (about 100 s alone) and the clkdiv bench takes about
