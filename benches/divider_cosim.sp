@@ -29,7 +29,7 @@ Vdiv1 div1 0 {vdd*(floor(div/2) - 2*floor(div/4))}
 Vdiv0 div0 0 {vdd*(div - 2*floor(div/2))}
 
 Xdivider mclk rst div4 div3 div2 div1 div0 clk_b vdd vss sbq_clkdiv_cosim
-Xdut clk_b rst p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vdd vss sbq_clkgen
+Xdut clk_b rst vss p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vdd vss sbq_clkgen
 
 * switch gate loads, one sbq_tgate for each gate pair on a line
 Xload_p1_1 agnd agnd p1 p1b vdd vss sbq_tgate

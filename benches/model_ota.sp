@@ -6,7 +6,7 @@ vground agnd 0 {vagnd}
 
 * bias cell
 ibias vdd ibias 1u
-xbias ibias vbn vbnc vdd 0 sbq_bias
+xbias ibias 0 vbn vbnc vdd 0 sbq_bias
 
 * OTA1 and OTA2 each with a dc servo on inn and its integrator's p1 load
 vinput inp agnd dc 0 ac 1
@@ -22,7 +22,7 @@ cload2 out2 0 10p
 * input capacitance of the - input, on a copy with its own bias cell: the servo holds the operating point
 * and vprobe drives the input
 ibias3 vdd ibias3 1u
-xbias3 ibias3 vbn3 vbnc3 vdd 0 sbq_bias
+xbias3 ibias3 0 vbn3 vbnc3 vdd 0 sbq_bias
 xota3 agnd inn3 out3 vbn3 vbnc3 vdd 0 sbq_ota
 rservo3 out3 servo3 1g
 cservo3 servo3 agnd 1

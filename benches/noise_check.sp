@@ -13,7 +13,7 @@ vground agnd_source 0 {vagnd}
 rground agnd_source agnd 1k
 * bench current with 0.2 V of compliance, so it never drives ibias above the supply
 bbench vdd ibias i=1u*min(1, max(0, v(vdd, ibias))/0.2)
-xbias ibias vbn vbnc vdd 0 sbq_bias
+xbias ibias 0 vbn vbnc vdd 0 sbq_bias
 
 * phases with the delays and edges of sbq_clkgen at this corner
 * Ideal sources stand in for the generator because it took five times as long in a trial, and

@@ -14,7 +14,7 @@ rreset rst_source rst 1k
 
 * generator with the gates that sbq_int2, the more heavily loaded integrator, hangs on each line
 * and the filter's wire loads
-xclock clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vdd 0 sbq_clkgen
+xclock clk rst 0 p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vdd 0 sbq_clkgen
 xp1a agnd agnd p1 p1b vdd 0 sbq_tgate
 xp1b agnd agnd p1 p1b vdd 0 sbq_tgate
 xp1e agnd agnd p1e p1eb vdd 0 sbq_tgate

@@ -30,7 +30,7 @@ bbench vdd ibias i=1u*min(1, max(0, v(vdd, ibias))/0.2)
 .include cells/sbq_int1.spice
 .include cells/sbq_int2.spice
 .include cells/sbq_biquad.spice
-xdut vin vout agnd clk rst ibias vdd 0 sbq_biquad
+xdut vin vout agnd clk rst 0 ibias vdd 0 sbq_biquad
 cload vout 0 2p
 
 .save v(vout) v(vin) v(clk) v(xdut.p2)

@@ -75,7 +75,7 @@ def deck(header: str, netlist: str) -> str:
         "rground agnd_source agnd 1k",
         "vinput in_source 0 {vagnd}",
         "bbench vdd ibias i=1u*min(1, max(0, v(vdd, ibias))/0.2)",
-        "xbias ibias vbn vbnc vdd 0 sbq_bias",
+        "xbias ibias 0 vbn vbnc vdd 0 sbq_bias",
     ]
     for (ota, phase), name in zip(CONFIGURATIONS, names):
         body.append(configuration(name, ota, phase))

@@ -1,12 +1,13 @@
 * sbq_biquad switched-capacitor bandpass biquad
 
 * p1 is active while clk is high and p2 while clk is low. vout holds, and is
-* valid, while clk is low.
-.subckt sbq_biquad vin vout agnd clk rst ibias vdd vss
+* valid, while clk is low. pd high stops every current and parks the clocks in p2; the
+* system raises rst with the release of pd and releases it two periods after.
+.subckt sbq_biquad vin vout agnd clk rst pd ibias vdd vss
 
 * bias and clocks
-xbias ibias vbn vbnc vdd vss sbq_bias
-xclock clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vdd vss sbq_clkgen
+xbias ibias pd vbn vbnc vdd vss sbq_bias
+xclock clk rst pd p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vdd vss sbq_clkgen
 
 * input track and hold: tracks in p1, holds in p2
 xhold vin vh p1 p1b vdd vss sbq_tgate

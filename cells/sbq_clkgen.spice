@@ -7,6 +7,15 @@ XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w={wpmos} l={lpmos} ad={0.29*wpmos} a
 .ends sbq_clkgen_inv
 
 * two-input nor
+* two-input nand
+.subckt sbq_clkgen_nand2 a b out vdd vss
+XMNA out a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series stack, twice the minimum
+XMNB mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series stack, twice the minimum
+XMPA out a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter it replaces
+XMPB out b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter it replaces
+.ends sbq_clkgen_nand2
+
+* two-input nor
 .subckt sbq_clkgen_nor2 a b out vdd vss
 XMNA out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
 XMNB out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
@@ -35,13 +44,16 @@ Xsquare slow2 sharp vdd vss sbq_clkgen_inv wnmos=0.42 wpmos=0.84 $ minimum
 Xout sharp out vdd vss sbq_clkgen_inv wnmos=0.42 wpmos=0.84 $ minimum
 .ends sbq_clkgen_delay
 
-.subckt sbq_clkgen clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vdd vss
+.subckt sbq_clkgen clk rst pd p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vdd vss
 * p1 is high while clk is high and p2 while clk is low, so the filter outputs are
 * valid (held) while clk is low. Each early phase falls ahead of its phase, and each
 * phase rises only after the other phase has fallen and the feedback delay has run out.
+* While pd is high the clock is gated off at the input, so the generator parks in p2
+* (p2 and p2e high, p1 and p1e low) whatever clk does.
 
-* buffer the input clock
-Xclkn clk clkn vdd vss sbq_clkgen_inv wnmos=0.42 wpmos=0.84 $ minimum input
+* gate and buffer the input clock: clkn = not (clk and not pd)
+Xpdn pd pdn vdd vss sbq_clkgen_inv wnmos=0.42 wpmos=0.84 $ minimum input
+Xclkn clk pdn clkn vdd vss sbq_clkgen_nand2 $ in place of the input inverter
 Xclkp clkn clkp vdd vss sbq_clkgen_inv wnmos=0.42 wpmos=0.84 $ minimum
 
 * gate each phase with the delayed other phase

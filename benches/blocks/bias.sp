@@ -2,7 +2,7 @@ sbq_bias operating point
 
 vdd vdd 0 {vdd}
 ibench vdd ibias 1u
-xdut ibias vbn vbnc vdd 0 sbq_bias
+xdut ibias 0 vbn vbnc vdd 0 sbq_bias
 
 * Plain unit copies
 vplain_low plain_low 0 0.3

@@ -1,7 +1,7 @@
 sbq_bias start-up from a supply ramp
 
 vdd vdd 0 pwl(0 0 20u {vdd})
-xdut ibias vbn vbnc vdd 0 sbq_bias
+xdut ibias 0 vbn vbnc vdd 0 sbq_bias
 
 * Model the bench current source with compliance
 * An ideal source would push its 1 uA from t = 0 and drive ibias above the supply, so the

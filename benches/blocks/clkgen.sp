@@ -15,7 +15,7 @@ Rclk clksrc clk 1k
 Vrst rstsrc 0 pwl(0 {vdd} 125u {vdd} 125.005u 0)
 Rrst rstsrc rst 1k
 
-Xdut clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vddgen vss sbq_clkgen
+Xdut clk rst vss p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vddgen vss sbq_clkgen
 
 * switch gate loads, one sbq_tgate for each gate pair on a line
 Xload_p1_1 agnd agnd p1 p1b vdd vss sbq_tgate

@@ -8,7 +8,7 @@ rground agnd_source agnd 1k
 
 * bias cell
 ibias vdd ibias 1u
-xbias ibias vbn vbnc vdd 0 sbq_bias
+xbias ibias 0 vbn vbnc vdd 0 sbq_bias
 
 * device under test with a dc servo on inn
 vinput inp agnd dc 0 ac 1

@@ -10,7 +10,7 @@ vground agnd_source 0 {vagnd}
 * OTA1 in p1
 rground1 agnd_source agnd1 1k
 ibias1 vdd ibias1 1u
-xbias1 ibias1 vbn1 vbnc1 vdd 0 sbq_bias
+xbias1 ibias1 0 vbn1 vbnc1 vdd 0 sbq_bias
 XOTA1 agnd1 inn1 out1 vbn1 vbnc1 vdd 0 sbq_ota
 vprobe1 out1 ret1 dc 0 ac 0
 iprobe1 0 ret1 dc 0 ac 0
@@ -25,7 +25,7 @@ cd1 plate1 0 7.5p
 * OTA1 in p2
 rground2 agnd_source agnd2 1k
 ibias2 vdd ibias2 1u
-xbias2 ibias2 vbn2 vbnc2 vdd 0 sbq_bias
+xbias2 ibias2 0 vbn2 vbnc2 vdd 0 sbq_bias
 XOTA2 agnd2 inn2 out2 vbn2 vbnc2 vdd 0 sbq_ota
 vprobe2 out2 ret2 dc 0 ac 0
 iprobe2 0 ret2 dc 0 ac 0
@@ -40,7 +40,7 @@ cwire2 ret2 0 0.2p
 * OTA2 in p1
 rground3 agnd_source agnd3 1k
 ibias3 vdd ibias3 1u
-xbias3 ibias3 vbn3 vbnc3 vdd 0 sbq_bias
+xbias3 ibias3 0 vbn3 vbnc3 vdd 0 sbq_bias
 XOTA3 agnd3 inn3 out3 vbn3 vbnc3 vdd 0 sbq_ota
 vprobe3 out3 ret3 dc 0 ac 0
 iprobe3 0 ret3 dc 0 ac 0
@@ -56,7 +56,7 @@ cvout3 ret3 0 2p
 * OTA2 in p2
 rground4 agnd_source agnd4 1k
 ibias4 vdd ibias4 1u
-xbias4 ibias4 vbn4 vbnc4 vdd 0 sbq_bias
+xbias4 ibias4 0 vbn4 vbnc4 vdd 0 sbq_bias
 XOTA4 agnd4 inn4 out4 vbn4 vbnc4 vdd 0 sbq_ota
 vprobe4 out4 ret4 dc 0 ac 0
 iprobe4 0 ret4 dc 0 ac 0

@@ -25,7 +25,7 @@ vresetb rsb 0 pwl(0 0 {release} 0 {release+5n} {vdd})
 * output rising: held input falls
 rground_rise agnd_source agnd_rise 1k
 ibias_rise vdd ibias_rise 1u
-xbias_rise ibias_rise vbn_rise vbnc_rise vdd 0 sbq_bias
+xbias_rise ibias_rise 0 vbn_rise vbnc_rise vdd 0 sbq_bias
 vhold_rise source_rise 0 pwl(0 {vagnd+step/2} {step_at} {vagnd+step/2} {step_at+edge} {vagnd-step/2})
 rhold_rise source_rise vh_rise 1k
 xint_rise vh_rise agnd_rise v1_rise agnd_rise p1 p1b p1 p1b p2 p2b p2 p2b rs rsb vbn_rise vbnc_rise vdd 0 sbq_int1
@@ -39,7 +39,7 @@ cwire_rise cd_rise 0 20f
 * output falling: held input rises
 rground_fall agnd_source agnd_fall 1k
 ibias_fall vdd ibias_fall 1u
-xbias_fall ibias_fall vbn_fall vbnc_fall vdd 0 sbq_bias
+xbias_fall ibias_fall 0 vbn_fall vbnc_fall vdd 0 sbq_bias
 vhold_fall source_fall 0 pwl(0 {vagnd-step/2} {step_at} {vagnd-step/2} {step_at+edge} {vagnd+step/2})
 rhold_fall source_fall vh_fall 1k
 xint_fall vh_fall agnd_fall v1_fall agnd_fall p1 p1b p1 p1b p2 p2b p2 p2b rs rsb vbn_fall vbnc_fall vdd 0 sbq_int1

@@ -10,7 +10,7 @@ rground agnd_source agnd 1k
 * The servo holds each output swing away from agnd: inn follows out shifted by the swing.
 * output held high
 ibias_high vdd ibias_high 1u
-xbias_high ibias_high vbn_high vbnc_high vdd 0 sbq_bias
+xbias_high ibias_high 0 vbn_high vbnc_high vdd 0 sbq_bias
 vinput_high inp_high agnd dc 0 ac 1
 XHIGH inp_high inn_high out_high vbn_high vbnc_high vdd 0 sbq_ota
 bshift_high shift_high 0 v = v(out_high) - swing
@@ -20,7 +20,7 @@ cload_high out_high 0 10p
 
 * output held low
 ibias_low vdd ibias_low 1u
-xbias_low ibias_low vbn_low vbnc_low vdd 0 sbq_bias
+xbias_low ibias_low 0 vbn_low vbnc_low vdd 0 sbq_bias
 vinput_low inp_low agnd dc 0 ac 1
 XLOW inp_low inn_low out_low vbn_low vbnc_low vdd 0 sbq_ota
 bshift_low shift_low 0 v = v(out_low) + swing
