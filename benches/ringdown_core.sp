@@ -1,4 +1,4 @@
-sbq ring-down bench around a drawn integrator
+sbq ring-down bench around a drawn block
 
 * timing: 125 us period, p1 while clk is high
 .param period=125u
@@ -19,7 +19,7 @@ rinput in_source vin 1k
 * bench current with 0.2 V of compliance, so it never drives ibias above the supply
 bbench vdd ibias i=1u*min(1, max(0, v(vdd, ibias))/0.2)
 
-* Every block is included as its schematic. signoff drops the schematic of the integrator that
+* Every block is included as its schematic. signoff drops the schematic of the block that
 * the configuration lists and supplies it as drawn and extracted.
 .include cells/sbq_ota.spice
 .include cells/sbq_tgate.spice
