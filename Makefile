@@ -3,7 +3,8 @@
 CONFIG := signoff/shiftlessbiquad.toml
 DRAWN := sbq_int1 sbq_int2
 BLOCKS := sbq_bias
-CORES := $(DRAWN:%=signoff/%.toml)
+CHANNEL := sbq_biquad
+CORES := $(DRAWN:%=signoff/%.toml) signoff/$(CHANNEL).toml
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -49,8 +50,17 @@ test: setup gds divider
 	/usr/bin/time -f "pytest: %U s user and %S s system CPU, %e s wall" $(VENV)/bin/python -m pytest -q tests
 	$(call side_by_side,$(CONFIG) $(CORES))
 
-# drawn integrators and blocks, and the schematics that LVS reads, without the estimated wire loads
-gds: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice) $(BLOCKS:%=build/gds/%.gds)
+# drawn integrators, blocks and the whole channel, and the schematics that LVS reads, without the estimated wire loads
+gds: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice) $(BLOCKS:%=build/gds/%.gds) \
+	build/gds/$(CHANNEL).gds build/lvs/$(CHANNEL).spice
+
+build/gds/$(CHANNEL).gds: scripts/layout_biquad.py scripts/layout_tiles.py $(DRAWN:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
+	$(VENV)/bin/python scripts/layout_biquad.py $@
+
+build/lvs/$(CHANNEL).spice: cells/sbq_biquad.spice cells/sbq_int1.spice cells/sbq_int2.spice cells/sbq_ota.spice \
+	cells/sbq_tgate.spice cells/sbq_cap_int1.spice cells/sbq_cap_int2.spice cells/sbq_clkgen.spice cells/sbq_bias.spice
+	mkdir -p build/lvs
+	sed '/^[cC]/d' $^ > $@
 
 build/gds/sbq_%.gds: scripts/layout_%.py scripts/layout_tiles.py scripts/layout_ota.py scripts/gen_caps.py $(VENV)/.done
 	$(VENV)/bin/python scripts/layout_$*.py $@
@@ -63,7 +73,7 @@ layout: gds
 	$(call side_by_side,$(CORES))
 
 png: gds divider
-	for cell in $(DRAWN) $(BLOCKS); do \
+	for cell in $(DRAWN) $(BLOCKS) $(CHANNEL); do \
 	    $(VENV)/bin/python scripts/layout_png.py build/gds/$$cell.gds doc/img/$${cell}_layout.png || exit 1; \
 	done
 	$(VENV)/bin/python scripts/layout_png.py $(DIVIDER)/6_final.gds doc/img/sbq_clkdiv_layout.png

@@ -1,24 +1,25 @@
 # sbq_biquad layout
 
+import math
 import os
 import sys
 
 import gdstk
 
-from layout_tiles import (DEVICES, LAYER, PINS, TEXT, box, build_tgate, make_devices, rect, via1, via2,
-                          via3, via_array)
+from layout_tiles import DEVICES, PINS, TEXT, box, build_tgate, make_devices, rect, via1, via2, via3, via_array
 
 GDS = os.path.join("build", "gds")
 NAME = "sbq_biquad"
 
-# Mirror int1 so that both arrays meet at the gap, with vh short between their pads and the
-# two switch rows facing one clock bus. int2 sits one track pitch higher, because it has one
-# channel track more, so that both sets of clock tracks line up.
+# Mirror int1 so that both arrays meet at the gap, with vh short between their pads and both
+# switch rows on one clock bus. int2 sits one track pitch higher, because it has one channel
+# track more, so that both sets of clock tracks line up.
 INT_WIDTH = 339.85
 GAP = 10.0
 INT2_RAISE = 1.6
-X1 = 12.0
-X2 = X1 + INT_WIDTH + GAP
+
+# Keep the clock generator this far west of int1, at the west end of the bus
+CLKGEN_GAP = 4.0
 
 # Rails of both switch rows, which the T/H gate shares
 VDD_RAIL = -12.105
@@ -31,14 +32,16 @@ VOUT_NORTH, VOUT_SOUTH = -0.6, -5.4
 AGND_Y = -7.0
 VH_WEST, VH_EAST = 1.0, 2.6
 
-# North runs of the bias lines above both arrays
+# North runs of the bias lines above both arrays, and the bias above them
 VBNC_Y = 142.5
 VBN_Y = 145.0
+BIAS_Y = 150.0
 
-# Margin of the outer edges, south supply stripes and the top of the cell
-EDGE = 12.0
-STRIPE = {"vdd": -80.0, "vss": -84.0}
-NORTH = 300.0
+# Margin and supply rings, vss outside vdd, each 2 um wide on met4
+EDGE = 14.0
+RING = {"vss": 2.0, "vdd": 6.0}
+RING_WIDTH = 2.0
+NORTH = 256.0
 
 CLOCKS = ["p1", "p1b", "p2", "p2b", "p1e", "p1eb", "p2e", "p2eb", "rs", "rsb"]
 LINE = 0.6
@@ -61,8 +64,9 @@ def read_cell(lib, path):
     return top, pins
 
 
-def placed(pins, mirror, dx, dy, width=0.0):
-    return {name: (layer, (dx + width - x) if mirror else (dx + x), dy + y)
+def placed(pins, dx, dy, mirror_width=None):
+    """Pins of a cell placed at (dx, dy), mirrored about its vertical centre line if a width is given."""
+    return {name: (layer, dx + (mirror_width - x if mirror_width else x), dy + y)
             for name, (layer, x, y) in pins.items()}
 
 
@@ -81,9 +85,44 @@ def stack(cell, x, y):
     via3(cell, x, y)
 
 
-def pin(cell, name, layer, x, y):
-    box(cell, layer, x, y, 0.6, 0.6)
+def pin(cell, name, layer, x, y, size=0.6):
+    box(cell, layer, x, y, size, size)
     cell.add(gdstk.Label(name, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+
+class Rings:
+    """Supply rings on met4 and the straps that join them from inside."""
+
+    def __init__(self, cell, west, south, east, north):
+        self.cell = cell
+        self.box = (west, south, east, north)
+        self.lines = {}
+        for net, inset in RING.items():
+            x0, y0, x1, y1 = west + inset, south + inset, east - inset, north - inset
+            half = RING_WIDTH / 2
+            for a, b, c, d in ((x0 - half, y0 - half, x1 + half, y0 + half),
+                               (x0 - half, y1 - half, x1 + half, y1 + half),
+                               (x0 - half, y0 - half, x0 + half, y1 + half),
+                               (x1 - half, y0 - half, x1 + half, y1 + half)):
+                rect(cell, "met4", a, b, c, d)
+            self.lines[net] = (x0, y0, x1, y1)
+
+    def strap(self, net, x, y, side):
+        """Run a met4 strap from (x, y) north or south onto the ring of net, under vdd's ring on met3."""
+        x0, y0, x1, y1 = self.lines[net]
+        end = y0 if side == "south" else y1
+        if net == "vss":
+            inner = self.lines["vdd"][1] if side == "south" else self.lines["vdd"][3]
+            way = -1 if side == "south" else 1
+            clear = RING_WIDTH / 2 + 1.5
+            near, far = inner - way * clear, inner + way * clear
+            vline(self.cell, "met4", x, y, near + way * 0.7, 1.2)
+            vline(self.cell, "met3", x, near - way * 0.7, far + way * 0.7, 1.2)
+            for at in (near, far):
+                via_array(self.cell, "via3", x - 0.5, at - 0.5, x + 0.5, at + 0.5, 0.2, 0.4)
+            vline(self.cell, "met4", x, far - way * 0.7, end, 1.2)
+        else:
+            vline(self.cell, "met4", x, y, end, 1.2)
 
 
 def build(target):
@@ -93,38 +132,51 @@ def build(target):
     tgate = build_tgate(lib, folder)
     int1, int1_pins = read_cell(lib, os.path.join(GDS, "sbq_int1.gds"))
     int2, int2_pins = read_cell(lib, os.path.join(GDS, "sbq_int2.gds"))
+    clkgen, clkgen_pins = read_cell(lib, os.path.join(GDS, "sbq_clkgen.gds"))
+    bias, bias_pins = read_cell(lib, os.path.join(GDS, "sbq_bias.gds"))
     top = gdstk.Cell(NAME)
     lib.add(top)
 
+    # lay out the row from the clock generator east
+    (cx0, _), (cx1, _) = clkgen.bounding_box()
+    x1 = EDGE + (cx1 - cx0) + CLKGEN_GAP
+    x2 = x1 + INT_WIDTH + GAP
+    gap_middle = x1 + INT_WIDTH + GAP / 2
+
     # place the integrators
     print("placing the integrators")
-    top.add(gdstk.Reference(int1, (X1 + INT_WIDTH, 0.0), rotation=3.141592653589793, x_reflection=True))
-    top.add(gdstk.Reference(int2, (X2, INT2_RAISE)))
-    one = placed(int1_pins, True, X1, 0.0, INT_WIDTH)
-    two = placed(int2_pins, False, X2, INT2_RAISE)
-    for pins in (one, two):
-        for net in CLOCKS + ["v1", "vout", "agnd"]:
-            assert abs(pins[net][2] - one[net][2]) < 1e-6 or net in ("v1", "vout"), net
+    top.add(gdstk.Reference(int1, (x1 + INT_WIDTH, 0.0), rotation=math.pi, x_reflection=True))
+    top.add(gdstk.Reference(int2, (x2, INT2_RAISE)))
+    one = placed(int1_pins, x1, 0.0, INT_WIDTH)
+    two = placed(int2_pins, x2, INT2_RAISE)
+    for net in CLOCKS + ["agnd", "vdd", "vss"]:
+        assert abs(one[net][2] - two[net][2]) < 1e-6, f"{net} tracks do not line up"
 
-    # join the clock tracks of both rows across the gap
-    print("drawing the clock bus")
-    bus_west, bus_east = one["p1"][1], two["p1"][1]
+    # place the clock generator at the west end of the bus, outputs on the clock tracks
+    print("placing the clock generator")
+    clk_x = EDGE - cx0
+    clk_y = one["p1"][2] - clkgen_pins["p1"][2]
+    top.add(gdstk.Reference(clkgen, (clk_x, clk_y)))
+    gen = placed(clkgen_pins, clk_x, clk_y)
     for net in CLOCKS:
-        hline(top, "met3", bus_west, bus_east, one[net][2])
+        assert abs(gen[net][2] - one[net][2]) < 1e-6, f"clock generator's {net} is off its track"
+
+    # run the clock bus from the generator under int1 to int2's ports
+    print("drawing the clock bus")
+    for net in CLOCKS:
+        hline(top, "met3", gen[net][1], two[net][1], one[net][2])
 
     # place the T/H gate in the gap on the row rails, gates down to p1 and p1b
     print("placing the T/H gate")
-    gap_middle = X1 + INT_WIDTH + GAP / 2
     hold_x = gap_middle - PINS["sbq_tgate"]["a"][1] - 0.5
     top.add(gdstk.Reference(tgate, (hold_x, ROW_BOTTOM)))
-    hold = placed(PINS["sbq_tgate"], False, hold_x, ROW_BOTTOM)
+    hold = placed(PINS["sbq_tgate"], hold_x, ROW_BOTTOM)
     for gate, net in (("on", "p1"), ("onb", "p1b")):
         _, x, y = hold[gate]
         vline(top, "met2", x, y, one[net][2], 0.26)
         via2(top, x, one[net][2])
-    for rail, y in (("vdd", VDD_RAIL), ("vss", VSS_RAIL)):
-        width = 0.5 if rail == "vdd" else 0.48
-        hline(top, "met1", one["vdd"][1] - 1.0, two["vdd"][1] + 1.0, y, width)
+    for net, width in (("vdd", 0.5), ("vss", 0.48)):
+        hline(top, "met1", one[net][1] - 1.0, two[net][1] + 1.0, one[net][2], width)
 
     # run vh from the T/H gate to both pads on met4, above the signal runs
     print("drawing vh")
@@ -140,7 +192,7 @@ def build(target):
 
     # cross v1 and vout over in int1's free corner, then run them and agnd to int2
     print("drawing v1, vout and agnd")
-    cross_vout, cross_v1 = X1 + INT_WIDTH - 70.0, X1 + INT_WIDTH - 65.0
+    cross_vout, cross_v1 = x1 + INT_WIDTH - 70.0, x1 + INT_WIDTH - 65.0
     hline(top, "met3", one["vout"][1], cross_vout, VOUT_SOUTH)
     via2(top, cross_vout, VOUT_SOUTH)
     vline(top, "met2", cross_vout, VOUT_SOUTH, VOUT_NORTH)
@@ -162,31 +214,95 @@ def build(target):
             vline(top, "met4", x, pin_y - 0.2, y + 0.5, 0.8)
         hline(top, "met4", one[net][1] - 0.4, two[net][1] + 0.4, y, 1.0)
 
-    # take vout and agnd out to the east edge
-    east = X2 + INT_WIDTH + EDGE
-    for net in ("vout", "agnd"):
-        _, x, y = two[net]
-        hline(top, "met3", x + 150.0, east, y)
+    # place the bias north of int1's array, its lines down onto the north runs
+    print("placing the bias")
+    (bx0, by0), (bx1, _) = bias.bounding_box()
+    bias_x = x1 + INT_WIDTH - 10.0 - bx1
+    top.add(gdstk.Reference(bias, (bias_x, BIAS_Y - by0)))
+    three = placed(bias_pins, bias_x, BIAS_Y - by0)
+    for net, y, x in (("vbnc", VBNC_Y, x1 + INT_WIDTH - 6.5), ("vbn", VBN_Y, x1 + INT_WIDTH - 3.5)):
+        _, pin_x, pin_y = three[net]
+        hline(top, "met3", pin_x, x + 0.3, pin_y)
+        vline(top, "met3", x, pin_y + 0.3, y, 0.6)
+        via3(top, x, y)
 
-    # join the row rails to the south supply stripes
+    # find the outer edges
+    east = x2 + INT_WIDTH + EDGE
+    (_, gen_south), _ = clkgen.bounding_box()
+    south = clk_y + gen_south - EDGE
+    rings = Rings(top, 0.0, south, east, NORTH)
+
+    # join the row rails, the clock generator and the bias to the rings
     print("drawing the supplies")
-    for x in (X1 + INT_WIDTH - 45.0, X2 + 60.0):
-        for net, y, dx in (("vdd", VDD_RAIL, 0.0), ("vss", VSS_RAIL, 4.0)):
-            stack(top, x + dx, y)
-            vline(top, "met4", x + dx, y, STRIPE[net], 1.2)
+    for x in (x1 + INT_WIDTH - 45.0, x2 + 60.0):
+        for net, dx in (("vdd", 0.0), ("vss", 4.0)):
+            stack(top, x + dx, one[net][2])
+            rings.strap(net, x + dx, one[net][2], "south")
+    _, vss_x, vss_y = gen["vss"]
+    _, vdd_x, vdd_y = gen["vdd"]
+    west_edge = clk_x + cx0
+    hline(top, "met1", west_edge - 3.0, vss_x, vss_y, 0.5)
+    vline(top, "met1", west_edge - 2.75, vss_y, vss_y - 3.0, 0.5)
+    stack(top, west_edge - 2.75, vss_y - 2.75)
+    rings.strap("vss", west_edge - 2.75, vss_y - 2.75, "south")
+    hline(top, "met1", west_edge - 4.75, vdd_x, vdd_y, 0.5)
+    vline(top, "met1", west_edge - 4.5, vdd_y, vdd_y - 3.5, 0.5)
+    stack(top, west_edge - 4.5, vdd_y - 3.5)
+    rings.strap("vdd", west_edge - 4.5, vdd_y - 3.5, "south")
+    for net, reach in (("vss", 3.0), ("vdd", 6.0)):
+        _, x, y = three[net]
+        hline(top, "met1", bias_x + bx0 - reach - 0.5, x, y, 0.5)
+        stack(top, bias_x + bx0 - reach, y)
+        rings.strap(net, bias_x + bx0 - reach, y, "north")
+    pin(top, "vdd", "met4", rings.lines["vdd"][0], (rings.lines["vdd"][1] + rings.lines["vdd"][3]) / 2, 1.0)
+    pin(top, "vss", "met4", rings.lines["vss"][0], (rings.lines["vss"][1] + rings.lines["vss"][3]) / 2, 1.0)
+
+    # take clk and rst out to the west edge
+    print("drawing the ports")
+    for net in ("clk", "rst"):
+        _, x, y = gen[net]
+        hline(top, "met3", 0.0, x, y, 0.4)
+        pin(top, net, "met3", 0.3, y, 0.4)
+
+    # take ibias and pd out to the north edge, and pd on down the west side to the clock generator
+    for net, x in (("ibias", bias_x + bx0 - 10.0), ("pd", bias_x + bx0 - 12.0)):
+        _, pin_x, pin_y = three[net]
+        hline(top, "met3", x - 0.3, pin_x, pin_y)
+        via2(top, x, pin_y)
+        vline(top, "met2", x, pin_y, NORTH, 0.3)
+        pin(top, net, "met2", x, NORTH - 0.3)
+    _, pd_x, pd_y = gen["pd"]
+    down_x = west_edge - 1.25
+    hline(top, "met3", down_x - 0.3, bias_x + bx0 - 11.7, NORTH - 3.0)
+    via2(top, bias_x + bx0 - 12.0, NORTH - 3.0)
+    via2(top, down_x, NORTH - 3.0)
+    vline(top, "met2", down_x, pd_y, NORTH - 3.0, 0.3)
+    via2(top, down_x, pd_y)
+    hline(top, "met3", down_x, pd_x, pd_y, 0.4)
 
     # take vin up the gap to the north edge
     _, vin_x, vin_top = hold["a"]
     vline(top, "met2", vin_x, vin_top, NORTH, 0.26)
     pin(top, "vin", "met2", vin_x, NORTH - 0.3)
 
+    # take vout out to the east edge on met3, and agnd onto a met4 strap there
+    for net in ("vout", "agnd"):
+        _, x, y = two[net]
+        hline(top, "met3", x + 150.0, east - 10.0, y)
+    pin(top, "vout", "met3", east - 10.3, two["vout"][2])
+    strap_x = east - 11.0
+    via_array(top, "via3", strap_x - 0.5, AGND_Y - 0.2, strap_x + 0.5, AGND_Y + 0.2, 0.2, 0.4)
+    vline(top, "met4", strap_x, AGND_Y - 6.0, AGND_Y + 6.0, 1.2)
+    pin(top, "agnd", "met4", strap_x, AGND_Y + 5.0, 1.0)
+
     for cell in lib.cells:
         if cell.name != NAME:
             cell.remove(*cell.labels)
     os.makedirs(os.path.dirname(target), exist_ok=True)
     lib.write_gds(target)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"wrote {target}: {NAME} {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    (left, bottom), (right, upper) = top.bounding_box()
+    print(f"wrote {target}: {NAME} {right - left:.2f} x {upper - bottom:.2f} um, "
+          f"{(right - left) * (upper - bottom):.0f} um2")
     return 0
 
 
