@@ -3,6 +3,7 @@
 CONFIG := signoff/shiftlessbiquad.toml
 DRAWN := sbq_int1 sbq_int2
 CORES := $(DRAWN:%=signoff/%.toml)
+LAYOUTS := $(DRAWN) sbq_clkgen
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -48,8 +49,8 @@ test: setup gds divider
 	/usr/bin/time -f "pytest: %U s user and %S s system CPU, %e s wall" $(VENV)/bin/python -m pytest -q tests
 	$(call side_by_side,$(CONFIG) $(CORES))
 
-# drawn integrators and the schematics that LVS reads, without the estimated wire loads
-gds: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice)
+# drawn integrators and clock generator, and the schematics that LVS reads without the estimated wire loads
+gds: $(LAYOUTS:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice)
 
 build/gds/sbq_%.gds: scripts/layout_%.py scripts/layout_tiles.py scripts/layout_ota.py scripts/gen_caps.py $(VENV)/.done
 	$(VENV)/bin/python scripts/layout_$*.py $@
@@ -62,7 +63,7 @@ layout: gds
 	$(call side_by_side,$(CORES))
 
 png: gds divider
-	for cell in $(DRAWN); do \
+	for cell in $(LAYOUTS); do \
 	    $(VENV)/bin/python scripts/layout_png.py build/gds/$$cell.gds doc/img/$${cell}_layout.png || exit 1; \
 	done
 	$(VENV)/bin/python scripts/layout_png.py $(DIVIDER)/6_final.gds doc/img/sbq_clkdiv_layout.png
