@@ -2,7 +2,7 @@
 
 CONFIG := signoff/shiftlessbiquad.toml
 DRAWN := sbq_int1 sbq_int2
-BLOCKS := sbq_bias
+BLOCKS := sbq_bias sbq_clkgen
 CHANNEL := sbq_biquad
 CORES := $(DRAWN:%=signoff/%.toml) signoff/$(CHANNEL).toml
 VENV := build/venv
