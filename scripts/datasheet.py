@@ -40,6 +40,7 @@ CONFIGS = [
     ("schematic", SCHEMATIC, "signoff/shiftlessbiquad.toml", "make signoff"),
     ("extracted sbq_int1", "build/signoff/sbq_int1/spec", "signoff/sbq_int1.toml", "make layout"),
     ("extracted sbq_int2", "build/signoff/sbq_int2/spec", "signoff/sbq_int2.toml", "make layout"),
+    ("extracted channel", "build/signoff/sbq_biquad/spec", "signoff/sbq_biquad.toml", "make layout"),
 ]
 
 # row of the specification, figure, scale, decimals
@@ -52,6 +53,8 @@ SPEC_ROWS = [
     ("phase_margin", "OTA phase margin, least of four (deg)", 1, 1),
     ("startup", "Start-up, periods after the supply ramp", 1, 0),
     ("power", "Supply power (uW)", 1, 1),
+    ("idle_current", "Supply current in power-down, clock running (nA)", 1, 1),
+    ("wake", "Wake-up, periods after the release of pd", 1, 0),
     ("ota_sink_saturation", "OTA sink above saturation, output at agnd - 0.4 V, least of -40 and 105 C (mV)", 1e3, 0),
     ("ota_cascode_saturation", "OTA cascode above saturation, output at agnd - 0.4 V, least of -40 and 105 C (mV)",
      1e3, 0),
@@ -614,6 +617,15 @@ def build_page(root: Path, allow_missing: bool = False) -> str:
         "layout_int2_figure": curve(records, "doc/img/sbq_int2_layout.png", "make png", "img/sbq_int2_layout.png",
                                      "Layout of sbq_int2",
                                      "The picture is drawn by `make png` from build/gds/sbq_int2.gds."),
+        "layout_clkgen_figure": curve(records, "doc/img/sbq_clkgen_layout.png", "make png",
+                                      "img/sbq_clkgen_layout.png", "Layout of sbq_clkgen",
+                                      "The picture is drawn by `make png` from build/gds/sbq_clkgen.gds."),
+        "layout_bias_figure": curve(records, "doc/img/sbq_bias_layout.png", "make png", "img/sbq_bias_layout.png",
+                                    "Layout of sbq_bias",
+                                    "The picture is drawn by `make png` from build/gds/sbq_bias.gds."),
+        "layout_biquad_figure": curve(records, "doc/img/sbq_biquad_layout.png", "make png",
+                                      "img/sbq_biquad_layout.png", "Layout of sbq_biquad",
+                                      "The picture is drawn by `make png` from build/gds/sbq_biquad.gds."),
     }
     records.check()
     try:

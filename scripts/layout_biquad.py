@@ -167,7 +167,8 @@ def build(target):
         hline(top, "met3", gen[net][1], two[net][1], one[net][2])
 
     # place the T/H gate in the gap on the row rails, gates down to p1 and p1b
-    print("placing the T/H gate")
+    (_, _), (tile_width, tile_height) = tgate.bounding_box()
+    print(f"placing the T/H gate, {tile_width:.2f} x {tile_height:.2f} um")
     hold_x = gap_middle - PINS["sbq_tgate"]["a"][1] - 0.5
     top.add(gdstk.Reference(tgate, (hold_x, ROW_BOTTOM)))
     hold = placed(PINS["sbq_tgate"], hold_x, ROW_BOTTOM)

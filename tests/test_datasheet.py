@@ -21,6 +21,7 @@ def project(tmp_path, values=None):
     # Copy the sources of the page, then the records under test
     for name in ["signoff/shiftlessbiquad.toml", "signoff/shiftlessbiquad.limits.toml", "signoff/sbq_int1.toml",
                  "signoff/sbq_int1.limits.toml", "signoff/sbq_int2.toml", "signoff/sbq_int2.limits.toml",
+                 "signoff/sbq_biquad.toml", "signoff/sbq_biquad.limits.toml",
                  "doc/datasheet.md.in", "doc/corners.md"]:
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, tmp_path / name)

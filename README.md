@@ -16,6 +16,7 @@ vin ----->| T/H (p1) -> vh --Cg--> sbq_int1 (OTA1, CA) -- v1 --CD--> sbq_int2 |-
           |                               CF: damping around OTA2           |
 clk ----->| sbq_clkgen: p1 p1e p2 p2e and complements, rs rsb              |
 rst ----->| reset gates across CA and CB                                    |
+pd ------>| power-down: bias off, clocks parked in p2                       |
 ibias --->| sbq_bias: vbn to both OTAs                                      |
 agnd ---->| analog ground: switch plates and OTA inputs                     |
           +-----------------------------------------------------------------+
@@ -23,11 +24,12 @@ agnd ---->| analog ground: switch plates and OTA inputs                     |
 
 ## Results
 
-Every figure in the first table was printed by the three sign-off runs of `make test`, as CI runs
+Every figure in the first table was printed by the four sign-off runs of `make test`, as CI runs
 them, with the kit's models. `signoff run signoff/shiftlessbiquad.toml` judges every row on the
 schematic netlists with their estimated wire loads. `signoff run signoff/sbq_int1.toml` and
 `signoff run signoff/sbq_int2.toml` judge f0 and Q again with one integrator drawn and extracted
-(capacitance only) and every other block as its schematic. The model rows come from the model bench
+(capacitance only) and every other block as its schematic, and `signoff run
+signoff/sbq_biquad.toml` judges them on the whole channel drawn and extracted. The model rows come from the model bench
 of the first run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and
 ff_hot (ff, 1.98 V, 105 C, low R and C).
 
@@ -36,21 +38,27 @@ ff_hot (ff, 1.98 V, 105 C, low R and C).
 | Pole frequency by ring-down (Hz) | 1616.67 to 1649.33 | schematic | 1633.5 | 1633.6 | 1633.3 | ringdown |
 | | | sbq_int1 extracted | 1632.1 | 1632.4 | 1631.7 | ringdown |
 | | | sbq_int2 extracted | 1632.8 | 1633.1 | 1632.6 | ringdown |
+| | | channel extracted | 1631.4 | 1631.8 | 1631.0 | ringdown |
 | | | model | 1633.46 | 1633.64 | 1633.28 | model |
 | Pole frequency, 10 mismatch samples at tt (Hz) | 1616.67 to 1649.33 | schematic | 1633.3 to 1633.6 | | | ringdown |
 | | | sbq_int1 extracted | 1631.8 to 1632.3 | | | ringdown |
 | | | sbq_int2 extracted | 1632.6 to 1633.0 | | | ringdown |
+| | | channel extracted | 1631.3 to 1631.6 | | | ringdown |
 | Pole Q by ring-down | 14.4 to 17.6 | schematic | 16.038 | 16.031 | 16.031 | ringdown |
 | | | sbq_int1 extracted | 16.027 | 16.019 | 16.016 | ringdown |
 | | | sbq_int2 extracted | 16.141 | 16.127 | 16.153 | ringdown |
+| | | channel extracted | 16.131 | 16.119 | 16.137 | ringdown |
 | | | model | 16.029 | 16.030 | 16.028 | model |
 | Pole Q, 10 mismatch samples at tt | 14.4 to 17.6 | schematic | 16.029 to 16.055 | | | ringdown |
 | | | sbq_int1 extracted | 16.019 to 16.042 | | | ringdown |
 | | | sbq_int2 extracted | 16.134 to 16.153 | | | ringdown |
+| | | channel extracted | 16.126 to 16.144 | | | ringdown |
 | Gain at the fitted f0, 50 mV tone (dB) | 9.0 to 11.0 | schematic | 10.09 | 10.10 | 10.08 | tone |
 | OTA phase margin, worst of four (deg) | at least 60 | schematic | 83.0 | 101.3 | 66.2 | stability |
 | Start-up, periods after the supply ramp | at most 8 | schematic | 0 | 0 | 0 | startup |
 | Supply power (uW) | at most 90 | schematic | 40.9 | | | power |
+| Supply current in power-down, clock running (nA, the project's own row) | at most 100 at tt | schematic | 5.9 | 0.5 (not judged) | 2097 (not judged) | power_down |
+| Wake-up, periods after the release of pd (the project's own row) | at most 8 | schematic | 0 | 0 | 0 | power_down |
 | Model f0 against the transistors (%) | at most 0.5 | model and schematic | 0.0006 | 0.0002 | 0.0009 | model |
 | Model Q against the transistors (%) | at most 5 | model and schematic | 0.059 | 0.011 | 0.021 | model |
 | Model magnitude against H(z), 200 Hz to 3 kHz (dB, stretch) | at most 0.5 | model and schematic | 0.656 (missed) | 0.652 (missed) | 0.694 (missed) | model |
@@ -91,13 +99,19 @@ Two rows of the project's own hold the headroom of the OTA's cascoded sink, with
 agnd - 0.4 V, at -40 C and at 105 C at each corner. The least margin is 19 mV for the sink
 (ss_cold, -40 C) and 24 mV for the cascode (ss_cold moved to 105 C).
 
-The runs of sbq_int1 and sbq_int2 end with SIGNOFF PASS, with zero DRC errors in Magic and
-KLayout, an LVS match, every f0 and Q row met and their planted layout faults caught. The run of
+The runs of sbq_int1, sbq_int2 and sbq_biquad end with SIGNOFF PASS, with zero DRC errors in Magic
+and KLayout, an LVS match, every f0 and Q row met and their planted layout faults caught. The run of
 signoff/shiftlessbiquad.toml ends with SIGNOFF OPEN, because the rows of the second channel are not
 built yet and stand in signoff/pending. Every binding row of the first channel and of the divider
 is met, and their planted faults are caught. Of the two stretch rows, which gate nothing, the noise
 estimate is met and the model's magnitude is missed, and signoff/pending lists that miss and the
 noise margin at ff_hot that the time-domain check does not confirm.
+
+In power-down the channel draws 5.9 nA at tt with the clock running, bench current included
+(power_down bench). At ff_hot it draws 2.1 uA, nearly all of it the leakage of the clock
+generator's 108 transistors at 105 C (its block bench reads 1.96 uA there with the clock running),
+and at ss_cold 0.5 nA. After pd is released, with rst raised at the release and released two
+periods later, both outputs are settled from the first period at every corner, as at power-up.
 
 Each OTA draws 9.73 uA at tt: a tail of six units (6.3 uA) for an lvt pair of gm 76 uS, and a
 second stage of 3.4 uA with a 256 um driver. Its Miller capacitor is 52.1 pF, cap_mim_m3_1 and
@@ -140,10 +154,21 @@ the rails at 1.62 V (`make settling`, doc/corners.md).
 |---|---|---|---|
 | sbq_int1 | 339.85 x 174.59 | 59334 | [doc/img/sbq_int1_layout.png](doc/img/sbq_int1_layout.png) |
 | sbq_int2 | 339.85 x 176.19 | 59878 | [doc/img/sbq_int2_layout.png](doc/img/sbq_int2_layout.png) |
+| sbq_clkgen | 66.38 x 17.03 | 1130 | [doc/img/sbq_clkgen_layout.png](doc/img/sbq_clkgen_layout.png) |
+| sbq_bias | 106.01 x 84.19 | 8926 | [doc/img/sbq_bias_layout.png](doc/img/sbq_bias_layout.png) |
+| sbq_tgate (the T/H gate) | 2.60 x 8.87 | 23 | inside the channel |
+| sbq_biquad, the whole channel | 787.08 x 308.00 | 242417 | [doc/img/sbq_biquad_layout.png](doc/img/sbq_biquad_layout.png) |
 
-The areas are those of the sign-off runs, and the pictures are drawn by `make png`. Each
-integrator is mostly its capacitor array of 30 units inside a ring of dummies, and its OTA
-(151.6 um x 126.6 um) is mostly the stacked Miller capacitor.
+The areas of the integrators and of the channel are those of the sign-off runs, and those of the
+clock generator, the bias and the T/H gate are printed by `make gds`. The pictures are drawn by
+`make png`. Each integrator is mostly its capacitor array of 30 units inside a ring of dummies, and
+its OTA (151.6 um x 126.6 um) is mostly the stacked Miller capacitor. In the channel sbq_int1 is
+mirrored, so both arrays meet across a 10 um gap where the T/H gate sits, and vh runs on met4 from
+pad to pad along their south edges. The clock generator sits at the west end of the clock bus, ten
+straight met3 lines under sbq_int1 and through both switch rows, and the bias north of sbq_int1's
+array, from where vbn and vbnc reach each OTA over its transistor column. vdd and vss run in met4
+rings around the channel. sbq_clkgen and sbq_bias are checked for DRC and LVS as part of the
+channel, which is flattened for both checks.
 
 One ring-down of the filter with an extracted integrator at tt (39 clock periods with the time step
 capped at 1 us) takes 163 s of CPU time on one thread for sbq_int1 and about as long for sbq_int2
@@ -181,8 +206,13 @@ met on the way with its fix.
 | agnd | input | analog ground at vdd/2, fed through 1 kOhm |
 | clk | input | 8 kHz clock: p1 is active while clk is high, p2 while clk is low |
 | rst | input | high discharges CA and CB; hold it through power-up and two periods after |
+| pd | input | high powers the channel down; raise rst with its release and hold rst two periods after |
 | ibias | input | 1 uA bench current into the bias mirror |
 | vdd, vss | supply | 1.62 to 1.98 V |
+
+While pd is high, sbq_bias opens the way in of the bench current and pulls vbn and vbnc to vss, so
+every OTA current stops, and sbq_clkgen ignores clk and parks in p2, so every capacitor keeps its
+charge or sits on agnd. vout is not valid while pd is high. The clock may keep running.
 
 ## Divider
 
@@ -254,7 +284,7 @@ gdstk) are installed into build/venv by the make targets.
 On a fresh machine these two commands do all of the set-up:
 
     make typical    # the ring-down, tone and stability benches at tt
-    make test       # pytest, both integrator layouts, the divider through the flow, the three sign-off runs, then the pending list
+    make test       # pytest, every layout, the divider through the flow, the four sign-off runs, then the pending list
 
 `make test` is the test command that CI runs.
 
@@ -267,9 +297,9 @@ On a fresh machine these two commands do all of the set-up:
 | `make mismatch` | the ring-down, tone and start-up over 10 fixed-seed mismatch samples at each corner, into doc/corners.md |
 | `make noise_check` | the sampled OTA noise of sbq_int1 and sbq_int2 in the time domain against the noise estimate at tt, ss_cold and ff_hot, into doc/corners.md (about 14 minutes). `make noise_check CORNER=ss_cold CELL=sbq_int1` runs one of the six and prints its ratios without writing the page. |
 | `make stability CORNER=ff` | the four OTA phase margins at one corner |
-| `make gds` | draws sbq_int1 and sbq_int2 into build/gds and writes the schematics that LVS reads into build/lvs |
-| `make layout` | `make gds`, then signoff/sbq_int1.toml and signoff/sbq_int2.toml side by side (DRC, LVS, extraction, ring-down) |
-| `make png` | the layout pictures doc/img/sbq_int1_layout.png, doc/img/sbq_int2_layout.png and doc/img/sbq_clkdiv_layout.png |
+| `make gds` | draws sbq_int1, sbq_int2, sbq_bias and sbq_clkgen into build/gds, assembles the channel sbq_biquad from them, and writes the schematics that LVS reads into build/lvs |
+| `make layout` | `make gds`, then signoff/sbq_int1.toml, signoff/sbq_int2.toml and signoff/sbq_biquad.toml side by side (DRC, LVS, extraction, ring-down) |
+| `make png` | the layout pictures in doc/img of both integrators, the bias, the clock generator, the channel and the divider |
 | `make divider` | runs the stock flow on sbq_clkdiv into build/clkdiv (about 2 minutes on two cores), which the clkdiv bench and `make divider_cosim` read |
 | `make clkdiv` | the clkdiv and clkdiv_flow benches |
 | `make response CORNER=ff` | the model bench at one corner and the model's magnitude against H(z), in build/response_CORNER.png |
@@ -292,6 +322,6 @@ run with `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`.
 | rtl | channel B's divider, sbq_clkdiv |
 | flow | the divider's configuration and constraints for the stock flow, and its OpenSTA script |
 | sbq | the measurement code: record reading, the ring-down and tone fits, figures, the model's parameters and the noise estimate |
-| scripts | the divider's flow script, gm/ID tables, OTA sizing, the capacitor array generator, the layouts of both integrators and their tiles, the datasheet generator, the response plot, the corner report |
-| signoff | the sign-off configurations of the filter and of each drawn integrator, the locked limits and the pending list |
+| scripts | the divider's flow script, gm/ID tables, OTA sizing, the capacitor array generator, the layouts of both integrators and their tiles, of the bias and the clock generator, and the channel's assembly, the datasheet generator, the response plot, the corner report |
+| signoff | the sign-off configurations of the filter, of each drawn integrator and of the drawn channel, the locked limits and the pending list |
 | tests | pytest tests; tests/cases holds the records the project wrote for them, tests/faults the planted faults |

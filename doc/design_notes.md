@@ -436,3 +436,31 @@ boundaries move one mclk period early, so the mixed sample never met a boundary 
 take caught the fault. The split is now timed from the last edge of clk_b itself, two edges ahead
 of the boundary that the output shows, and the fault then also gives a half period of 32 mclk
 periods, a code never given.
+
+## Supply jumpers inside the via rows
+
+The first assembly of the channel failed DRC in both decks (KLayout via3.4_a and m4.3_a, Magic
+met4.3 and via3.5) at every vss strap that passes under the vdd ring. Each strap changes to met3
+for the crossing, and the met3 piece and the met4 ends stopped at the centres of their via3 rows,
+so half of each row stood outside the metal. The met3 piece and the met4 ends now run 0.7 um past
+each row, and the rows sit 1.5 um from the ring's edge, which keeps the met4 ends clear of it.
+
+## agnd between the integrators
+
+The plan puts agnd on the channel's met4 grid. Both integrators bring their top-plate buses down on
+met4 across their own channel tracks, agnd's among them, so a met4 run along the tracks would short
+vg to agnd. agnd therefore joins the two integrators on met3 (their own agnd tracks and one line
+between them), and leaves the channel on a met4 strap at the east edge. vdd and vss do run in met4
+rings around the channel.
+
+## Device names in Magic's search path
+
+Drawing sbq_bias, a device cell named pinv was answered by Magic with an inverter that already
+exists under that name in its search path, not with a new generator cell. Every device of the bias
+now carries the prefix bias_ (and those of the clock generator clkgen_), so no name can resolve to a
+cell outside the project.
+
+## Notches between via pads in the clock generator
+
+The first draw of sbq_clkgen failed DRC on met2 notches, where 0.2 um risers met the wider pads of
+their vias. The risers are now 0.28 um wide.
