@@ -40,29 +40,29 @@ ff_hot (ff, 1.98 V, 105 C, low R and C).
 | | | sbq_int2 extracted | 1632.8 | 1633.1 | 1632.6 | ringdown |
 | | | channel extracted | 1631.4 | 1631.8 | 1631.0 | ringdown |
 | | | model | 1633.46 | 1633.64 | 1633.28 | model |
-| Pole frequency, 10 mismatch samples at tt (Hz) | 1616.67 to 1649.33 | schematic | 1633.3 to 1633.6 | | | ringdown |
-| | | sbq_int1 extracted | 1631.8 to 1632.3 | | | ringdown |
-| | | sbq_int2 extracted | 1632.6 to 1633.0 | | | ringdown |
+| Pole frequency, 10 mismatch samples at tt (Hz) | 1616.67 to 1649.33 | schematic | 1633.3 to 1633.8 | | | ringdown |
+| | | sbq_int1 extracted | 1632.0 to 1632.3 | | | ringdown |
+| | | sbq_int2 extracted | 1632.7 to 1633.0 | | | ringdown |
 | | | channel extracted | 1631.3 to 1631.6 | | | ringdown |
-| Pole Q by ring-down | 14.4 to 17.6 | schematic | 16.038 | 16.031 | 16.031 | ringdown |
-| | | sbq_int1 extracted | 16.027 | 16.019 | 16.016 | ringdown |
-| | | sbq_int2 extracted | 16.141 | 16.127 | 16.153 | ringdown |
+| Pole Q by ring-down | 14.4 to 17.6 | schematic | 16.040 | 16.031 | 16.029 | ringdown |
+| | | sbq_int1 extracted | 16.026 | 16.018 | 16.019 | ringdown |
+| | | sbq_int2 extracted | 16.143 | 16.127 | 16.155 | ringdown |
 | | | channel extracted | 16.131 | 16.119 | 16.137 | ringdown |
 | | | model | 16.029 | 16.030 | 16.028 | model |
-| Pole Q, 10 mismatch samples at tt | 14.4 to 17.6 | schematic | 16.029 to 16.055 | | | ringdown |
-| | | sbq_int1 extracted | 16.019 to 16.042 | | | ringdown |
-| | | sbq_int2 extracted | 16.134 to 16.153 | | | ringdown |
+| Pole Q, 10 mismatch samples at tt | 14.4 to 17.6 | schematic | 16.023 to 16.046 | | | ringdown |
+| | | sbq_int1 extracted | 16.017 to 16.042 | | | ringdown |
+| | | sbq_int2 extracted | 16.131 to 16.154 | | | ringdown |
 | | | channel extracted | 16.126 to 16.144 | | | ringdown |
 | Gain at the fitted f0, 50 mV tone (dB) | 9.0 to 11.0 | schematic | 10.09 | 10.10 | 10.08 | tone |
-| OTA phase margin, worst of four (deg) | at least 60 | schematic | 83.0 | 101.3 | 66.2 | stability |
+| OTA phase margin, worst of four (deg) | at least 60 | schematic | 83.0 | 100.7 | 66.2 | stability |
 | Start-up, periods after the supply ramp | at most 8 | schematic | 0 | 0 | 0 | startup |
 | Supply power (uW) | at most 90 | schematic | 40.9 | | | power |
 | Supply current in power-down, clock running (nA, the project's own row) | at most 100 at tt | schematic | 5.9 | 0.5 (not judged) | 2097 (not judged) | power_down |
 | Wake-up, periods after the release of pd (the project's own row) | at most 8 | schematic | 0 | 0 | 0 | power_down |
-| Model f0 against the transistors (%) | at most 0.5 | model and schematic | 0.0006 | 0.0002 | 0.0009 | model |
-| Model Q against the transistors (%) | at most 5 | model and schematic | 0.059 | 0.011 | 0.021 | model |
+| Model f0 against the transistors (%) | at most 0.5 | model and schematic | 0.0003 | 0.0002 | 0.0009 | model |
+| Model Q against the transistors (%) | at most 5 | model and schematic | 0.066 | 0.011 | 0.007 | model |
 | Model magnitude against H(z), 200 Hz to 3 kHz (dB, stretch) | at most 0.5 | model and schematic | 0.656 (missed) | 0.652 (missed) | 0.694 (missed) | model |
-| Transistors against the model at 3 kHz (dB, the project's own row) | at most 0.1 | model and schematic | 0.021 | 0.031 | 0.026 | response |
+| Transistors against the model at 3 kHz (dB, the project's own row) | at most 0.1 | model and schematic | 0.024 | 0.039 | 0.022 | response |
 | Output noise, 0 to 4 kHz (uV rms, stretch, estimate) | at most 300 | schematic | 250.7 | 198.3 | 298.6 | noise |
 
 The noise estimate splits as follows in the same run (each part in uV rms, added in power). The
@@ -170,22 +170,23 @@ array, from where vbn and vbnc reach each OTA over its transistor column. vdd an
 rings around the channel. sbq_clkgen and sbq_bias are checked for DRC and LVS as part of the
 channel, which is flattened for both checks.
 
-One ring-down of the filter with an extracted integrator at tt (39 clock periods with the time step
-capped at 1 us) takes 163 s of CPU time on one thread for sbq_int1 and about as long for sbq_int2
-(`signoff sim signoff/sbq_int1.toml ringdown --corner tt --samples 0`), and the response bench
-takes about 150 s a corner. CI must also fit a machine of two cores within 120 minutes, so `make
-test` is held to 180 CPU minutes. On 8 cores, from a clean clone with an empty HOME, one run of
-`make test` took 747 s of wall time and 71 CPU minutes (4210 s user and 64 s system), as .ci/run
-printed it, and the next, with only this paragraph changed, 667 s and 64 CPU minutes. pytest took 21 s of CPU, and the three sign-off runs, side by side, took 30, 19 and 19
-CPU minutes (signoff/shiftlessbiquad.toml, signoff/sbq_int1.toml and signoff/sbq_int2.toml). The
-remaining 2 CPU minutes go to the venv, the layouts and `make divider`. Within the first sign-off
-run the clkdiv_flow bench runs the flow again (about 100 s alone) and the clkdiv bench takes about
-2 s. An earlier run of the same tests on this machine took 1423 s of wall time and 152 CPU minutes
-(58, 45 and 45 for the three sign-off runs), and two runs of the previous main, without the
-divider, took 164 and 171 CPU minutes, so the CPU time of one call varies by up to a factor of two
-between runs here; the cause was not measured, and the budget is held against the highest figure. The runs
-share the cores with their own parallel jobs, which inflates the CPU time of each simulation by
-about half against a run alone, so a machine of two cores should spend less.
+One ring-down of the filter at tt (39 clock periods with the time step capped at 1 us) takes 98 s
+of CPU time on one thread with the whole channel extracted (`signoff sim signoff/sbq_biquad.toml
+ringdown --corner tt --samples 0`), and 67 s with sbq_int1 extracted. A cap of 2 us gave the same
+f0 and Q within 0.01 Hz and 0.002 on each of the three drawn views at tt, but took 99 s for the
+channel, because the steps at the clock edges dominate, so the cap stays at 1 us. CI
+must also fit a machine of two cores within 120 minutes, so `make test` is held to 180 CPU
+minutes. On 8 cores, from a clean clone with an empty HOME, `make test` took 859 s of wall time
+and 95 CPU minutes (5628 s user and 66 s system), as .ci/run printed it. pytest took 17 s of CPU,
+and the four sign-off runs, side by side, took 31, 18, 18 and 27 CPU minutes
+(signoff/shiftlessbiquad.toml, signoff/sbq_int1.toml, signoff/sbq_int2.toml and
+signoff/sbq_biquad.toml). The channel's run spends 24 of its 27 minutes in its 13 ring-downs and
+the rest in DRC, LVS and extraction. The remaining 2 CPU minutes go to the venv, the layouts and
+`make divider`. Within the first sign-off run the clkdiv_flow bench runs the flow again (about
+100 s alone). Earlier runs of smaller test sets on this machine varied by up to a factor of two in
+CPU time between runs (71 and 152 CPU minutes for the same tests), and the cause was not measured.
+The runs share the cores with their own parallel jobs, which inflates the CPU time of each
+simulation by about half against a run alone, so a machine of two cores should spend less.
 
 `make noise_check` repeats the estimate's sampling of the OTA noise in the time domain on both
 integrators at tt, ss_cold and ff_hot, two runs at a time. The whole call took 838 s of wall time
@@ -193,7 +194,10 @@ on this machine, and its ratios are in the noise table above.
 
 The curves and block figures are in the [datasheet](doc/datasheet.md), and the block figures at
 the crossings of the ranges, the filter figures over mismatch at every corner and the noise check
-are in [doc/corners.md](doc/corners.md). The [design review](doc/design_review.rst) lists the cases
+are in [doc/corners.md](doc/corners.md). The records of doc/corners.md (crossings, mismatch at every
+corner, noise check, settling and the tones of `make response_transistors`) were made before the
+power-down switches were added to sbq_bias and sbq_clkgen, and were not run again. On the sign-off
+benches that change left f0 within 0.1 Hz and Q within 0.002 at every corner. The [design review](doc/design_review.rst) lists the cases
 that the plan was checked against, and the [design notes](doc/design_notes.md) keep each failure
 met on the way with its fix.
 
