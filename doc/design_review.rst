@@ -273,7 +273,9 @@ the measured figures.
        the second channel's benches and the response bench).
      - serious
      - CPU time is measured after each step, and each new bench says what it costs. The response
-       bench adds about 2.5 CPU minutes a corner.
+       bench adds about 2.5 CPU minutes a corner, the drawn channel's configuration 27 CPU minutes
+       (13 ring-downs of about 98 s alone, DRC, LVS and extraction) and the power_down bench about
+       1 CPU minute a corner.
      - the CPU times printed by .ci/run
    * - The plan's noise budget of 285 uV at every corner is missed at ff_hot (296 uV), and
        closing it needs a Miller capacitor near 69 pF with a third more pair gm, which breaks the

@@ -308,7 +308,7 @@ On a fresh machine these two commands do all of the set-up:
 | `make clkdiv` | the clkdiv and clkdiv_flow benches |
 | `make response CORNER=ff` | the model bench at one corner and the model's magnitude against H(z), in build/response_CORNER.png |
 | `make response_transistors` | 50 mV tones at 200 Hz to 3.9 kHz on the transistors at tt, ss_cold and ff_hot beside the model and H(z), into doc/corners.md and doc/img/response.png (about 13 minutes, 35 CPU minutes) |
-| `make datasheet` | doc/datasheet.md from doc/datasheet.md.in and the records of the last runs (`make typical`, the three sign-off runs, and the sections of doc/corners.md); `ALLOW_MISSING=1` writes "not run" for a missing record |
+| `make datasheet` | doc/datasheet.md from doc/datasheet.md.in and the records of the last runs (`make typical`, the four sign-off runs, and the sections of doc/corners.md); `ALLOW_MISSING=1` writes "not run" for a missing record |
 | `make caps` | types out the capacitor arrays again from scripts/gen_caps.py |
 | `make sizes` | builds the gm/ID tables and prints the OTA sizes |
 | `make divider_cosim` | the routed sbq_clkdiv (its gates in Icarus through d_cosim, the output buffer on clk_b as the kit's transistor netlist) driving sbq_clkgen at codes 1 and 7 at tt, 1.8 V and 27 C, with the half periods of clk_b, p1 and p2, their gaps and the CPU time of each run, recorded in doc/corners.md. It runs `make divider` first. |
