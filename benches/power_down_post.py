@@ -8,10 +8,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sbq.bench import LEAST_PHASE  # noqa: E402
-from sbq.figures import settle_cycles  # noqa: E402
+from sbq.bench import print_settling, settling_after  # noqa: E402
 from sbq.fit import RecordError  # noqa: E402
-from sbq.record import read_wrdata, sample_in_phase, vector  # noqa: E402
+from sbq.record import read_wrdata, vector  # noqa: E402
 
 # Band around each output's final value, and the farthest that a final value may lie from agnd
 BAND = 0.01
@@ -34,19 +33,11 @@ def main() -> int:
     try:
         record = read_wrdata(folder / "power_down.dat")
         wake = release_time(record)
-        outputs = []
-        for signal in ("v(xdut.v1)", "v(vout)"):
-            times, values = sample_in_phase(record, signal, "v(xdut.p2)", after=wake, least_width=LEAST_PHASE)
-            outputs.append(values)
-        centre = np.interp(times, vector(record, "time"), vector(record, "v(agnd)"))
-        cycles = settle_cycles(outputs, centre, BAND, final_limit=FINAL_LIMIT)
+        outputs, centre, cycles = settling_after(record, wake, BAND, FINAL_LIMIT)
     except RecordError as error:
         print(f"power_down: {error}", file=sys.stderr)
         return 1
-    print(f"periods_recorded = {len(outputs[0])}")
-    print(f"v1_final_offset_mv = {1e3 * abs(np.mean(outputs[0][-4:]) - np.mean(centre[-4:])):.3f}")
-    print(f"vout_final_offset_mv = {1e3 * abs(np.mean(outputs[1][-4:]) - np.mean(centre[-4:])):.3f}")
-    print(f"wake_cycles = {cycles}")
+    print_settling(outputs, centre, "wake_cycles", cycles)
     return 0
 
 

@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from .figures import settle_cycles
 from .fit import RecordError
 from .record import sample_in_phase, vector
 
@@ -43,3 +44,20 @@ def ringdown_record(record: dict, phase: str = "v(xdut.p2)", signal: str = "v(vo
 def ringdown_samples(record: dict, phase: str = "v(xdut.p2)", signal: str = "v(vout)"):
     """vout once a period in p2, from the step sample on."""
     return ringdown_record(record, phase, signal)[1]
+
+
+def settling_after(record: dict, after: float, band: float, final_limit: float):
+    """v1 and vout once a period in p2 after a time, agnd at those samples, and the periods to settle."""
+    outputs = []
+    for signal in ("v(xdut.v1)", "v(vout)"):
+        times, values = sample_in_phase(record, signal, "v(xdut.p2)", after=after, least_width=LEAST_PHASE)
+        outputs.append(values)
+    centre = np.interp(times, vector(record, "time"), vector(record, "v(agnd)"))
+    return outputs, centre, settle_cycles(outputs, centre, band, final_limit=final_limit)
+
+
+def print_settling(outputs, centre, name: str, cycles: int) -> None:
+    print(f"periods_recorded = {len(outputs[0])}")
+    print(f"v1_final_offset_mv = {1e3 * abs(np.mean(outputs[0][-4:]) - np.mean(centre[-4:])):.3f}")
+    print(f"vout_final_offset_mv = {1e3 * abs(np.mean(outputs[1][-4:]) - np.mean(centre[-4:])):.3f}")
+    print(f"{name} = {cycles}")

@@ -6,7 +6,8 @@ import sys
 
 import gdstk
 
-from layout_tiles import DEVICES, PINS, TEXT, box, build_tgate, make_devices, rect, via1, via2, via3, via_array
+from layout_tiles import (CLOCK_TRACKS, DEVICES, PINS, TEXT, box, build_tgate, make_devices, rect, via1,
+                          via2, via3, via_array)
 
 GDS = os.path.join("build", "gds")
 NAME = "sbq_biquad"
@@ -43,7 +44,6 @@ RING = {"vss": 2.0, "vdd": 6.0}
 RING_WIDTH = 2.0
 NORTH = 256.0
 
-CLOCKS = ["p1", "p1b", "p2", "p2b", "p1e", "p1eb", "p2e", "p2eb", "rs", "rsb"]
 LINE = 0.6
 
 
@@ -149,7 +149,7 @@ def build(target):
     top.add(gdstk.Reference(int2, (x2, INT2_RAISE)))
     one = placed(int1_pins, x1, 0.0, INT_WIDTH)
     two = placed(int2_pins, x2, INT2_RAISE)
-    for net in CLOCKS + ["agnd", "vdd", "vss"]:
+    for net in CLOCK_TRACKS + ["agnd", "vdd", "vss"]:
         assert abs(one[net][2] - two[net][2]) < 1e-6, f"{net} tracks do not line up"
 
     # place the clock generator at the west end of the bus, outputs on the clock tracks
@@ -158,12 +158,12 @@ def build(target):
     clk_y = one["p1"][2] - clkgen_pins["p1"][2]
     top.add(gdstk.Reference(clkgen, (clk_x, clk_y)))
     gen = placed(clkgen_pins, clk_x, clk_y)
-    for net in CLOCKS:
+    for net in CLOCK_TRACKS:
         assert abs(gen[net][2] - one[net][2]) < 1e-6, f"clock generator's {net} is off its track"
 
     # run the clock bus from the generator under int1 to int2's ports
     print("drawing the clock bus")
-    for net in CLOCKS:
+    for net in CLOCK_TRACKS:
         hline(top, "met3", gen[net][1], two[net][1], one[net][2])
 
     # place the T/H gate in the gap on the row rails, gates down to p1 and p1b

@@ -7,8 +7,8 @@ from dataclasses import dataclass
 
 import gdstk
 
-from layout_tiles import (extent, label, load, make_devices, rect, row, shift, strip_labels,
-                          to_rail, via1, via3)
+from layout_tiles import (CLOCK_TRACKS, extent, label, load, make_devices, rect, row, shift,
+                          strip_labels, to_rail, via1, via3)
 
 FOLDER = os.path.join("build", "magic", "sbq_clkgen")
 
@@ -31,8 +31,9 @@ RING_MARGIN = 0.4
 RING_GAP = 0.6
 GATE_SLOT = 0.72
 
-# Lay the met3 tracks on one grid with the port lines, which take every other line from rsb up
-PORTS = ["p1", "p1b", "p2", "p2b", "p1e", "p1eb", "p2e", "p2eb", "rs", "rsb"]
+# Lay the met3 tracks on one grid with the port lines, which take every other line from rsb up.
+# The port lines follow the integrators' clock tracks, so the channel's bus runs straight.
+PORTS = CLOCK_TRACKS
 PORT_PITCH = 1.6
 PORT_WIDTH = 0.6
 RSB_Y = 2.2
