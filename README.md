@@ -170,23 +170,24 @@ array, from where vbn and vbnc reach each OTA over its transistor column. vdd an
 rings around the channel. sbq_clkgen and sbq_bias are checked for DRC and LVS as part of the
 channel, which is flattened for both checks.
 
-One ring-down of the filter at tt (39 clock periods with the time step capped at 1 us) takes 98 s
-of CPU time on one thread with the whole channel extracted (`signoff sim signoff/sbq_biquad.toml
-ringdown --corner tt --samples 0`), and 67 s with sbq_int1 extracted. A cap of 2 us gave the same
-f0 and Q within 0.01 Hz and 0.002 on each of the three drawn views at tt, but took 99 s for the
-channel, because the steps at the clock edges dominate, so the cap stays at 1 us. CI
-must also fit a machine of two cores within 120 minutes, so `make test` is held to 180 CPU
-minutes. On 8 cores, from a clean clone with an empty HOME, `make test` took 859 s of wall time
-and 95 CPU minutes (5628 s user and 66 s system), as .ci/run printed it. pytest took 17 s of CPU,
-and the four sign-off runs, side by side, took 31, 18, 18 and 27 CPU minutes
-(signoff/shiftlessbiquad.toml, signoff/sbq_int1.toml, signoff/sbq_int2.toml and
-signoff/sbq_biquad.toml). The channel's run spends 24 of its 27 minutes in its 13 ring-downs and
-the rest in DRC, LVS and extraction. The remaining 2 CPU minutes go to the venv, the layouts and
-`make divider`. Within the first sign-off run the clkdiv_flow bench runs the flow again (about
-100 s alone). Earlier runs of smaller test sets on this machine varied by up to a factor of two in
-CPU time between runs (71 and 152 CPU minutes for the same tests), and the cause was not measured.
-The runs share the cores with their own parallel jobs, which inflates the CPU time of each
-simulation by about half against a run alone, so a machine of two cores should spend less.
+One ring-down of the filter at tt (39 clock periods with the time step capped at 1 us) takes 98 s of
+CPU time on one thread with the whole channel extracted (`signoff sim signoff/sbq_biquad.toml
+ringdown --corner tt --samples 0`), and 67 s with sbq_int1 extracted. A cap of 2 us gave the same f0
+and Q within 0.01 Hz and 0.002 on each of the three drawn views at tt, but took 99 s for the
+channel, because the steps at the clock edges dominate, so the cap stays at 1 us. CI must also fit a
+machine of two cores within 120 minutes, so `make test` is held to 180 CPU minutes. On 8 cores, from
+a clean clone with an empty HOME, `make test` took 859 s of wall time and 95 CPU minutes (5628 s
+user and 66 s system), as .ci/run printed it, and the next run, after a change that left every
+layout and figure as it was, 801 s and 88 CPU minutes (5199 s user and 58 s system). In the second
+run pytest took 17 s of CPU, and the four sign-off runs, side by side, took 29, 16, 16 and 24 CPU
+minutes (signoff/shiftlessbiquad.toml, signoff/sbq_int1.toml, signoff/sbq_int2.toml and
+signoff/sbq_biquad.toml). The channel's run spends most of its time in its 13 ring-downs, and its
+DRC, LVS and extraction took 183, 19 and 16 s of wall time. The remaining 93 s of CPU go to the
+venv, the layouts and `make divider`. Within the first sign-off run the clkdiv_flow bench runs the
+flow again (about 100 s alone). Earlier runs of smaller test sets on this machine varied by up to a
+factor of two in CPU time between runs (71 and 152 CPU minutes for the same tests), and the cause
+was not measured. The runs share the cores with their own parallel jobs, which inflates the CPU time
+of each simulation by about half against a run alone, so a machine of two cores should spend less.
 
 `make noise_check` repeats the estimate's sampling of the OTA noise in the time domain on both
 integrators at tt, ss_cold and ff_hot, two runs at a time. The whole call took 838 s of wall time
