@@ -108,10 +108,11 @@ estimate is met and the model's magnitude is missed, and signoff/pending lists t
 noise margin at ff_hot that the time-domain check does not confirm.
 
 In power-down the channel draws 5.9 nA at tt with the clock running, bench current included
-(power_down bench of `signoff run signoff/shiftlessbiquad.toml`). At ff_hot it draws 2.1 uA, nearly
-all of it the leakage of the clock generator's 108 transistors at 105 C (its block bench reads
-2.00 uA there with the clock running, `signoff sim benches/blocks/blocks.toml clkgen --corner
-ff_hot`), and at ss_cold 0.5 nA. After pd is released, with rst raised at the release and released two
+(power_down bench of `signoff run signoff/shiftlessbiquad.toml`), 2.1 uA at ff_hot and 0.5 nA at
+ss_cold. Nearly all of it is the leakage of the clock generator's 108 transistors: parked by pd
+with the clock running, sbq_clkgen alone draws 5.2 nA at tt, 2.02 uA at ff_hot and 0.1 nA at
+ss_cold, with p1 and p1e below 0.2 mV and p2 and p2e at the supply (`signoff sim
+benches/blocks/blocks.toml clkgen_pd --corner CORNER`). After pd is released, with rst raised at the release and released two
 periods later, both outputs are settled from the first period at every corner, as at power-up.
 
 Each OTA draws 9.73 uA at tt: a tail of six units (6.3 uA) for an lvt pair of gm 76 uS, and a
