@@ -377,6 +377,10 @@ benches/blocks/blocks.toml clkgen --corner CORNER`). The ff, -40 C, 1.98 V colum
 gate was added, in ngspice from the deck that signoff wrote for ff_hot with its temperature changed
 to -40 C, because that crossing is not a corner of the configuration.
 
+Parked by pd with the clock running, the generator draws 5.2 nA at tt, 0.1 nA at ss_cold and
+2.02 uA at ff_hot, and holds p1 and p1e below 0.2 mV and p2 and p2e at the supply (`signoff sim
+benches/blocks/blocks.toml clkgen_pd --corner CORNER`).
+
 ### sbq_bias
 
 A cascode NMOS mirror of the bench current gives vbn = 0.696 V and vbnc = 0.916 V at tt and draws
