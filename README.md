@@ -169,8 +169,8 @@ mirrored, so both arrays meet across a 10 um gap where the T/H gate sits, and vh
 pad to pad along their south edges. The clock generator sits at the west end of the clock bus, ten
 straight met3 lines under sbq_int1 and through both switch rows, and the bias north of sbq_int1's
 array, from where vbn and vbnc reach each OTA over its transistor column. vdd and vss run in met4
-rings around the channel. sbq_clkgen and sbq_bias are checked for DRC and LVS as part of the
-channel, which is flattened for both checks.
+rings around the channel. In CI sbq_clkgen and sbq_bias are checked for DRC and LVS within the
+channel's own checks, which cover every shape and device of the channel.
 
 One ring-down of the filter at tt (39 clock periods with the time step capped at 1 us) takes 98 s of
 CPU time on one thread with the whole channel extracted (`signoff sim signoff/sbq_biquad.toml
