@@ -8,16 +8,16 @@
 * minimum inverter, drives three small gates
 XMPDN pdn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPDP pdn pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* series switch, about 5 kOhm at ss_cold, a few mV at 1 uA
+* series switch, its drop at 1 uA far below the reference's gate voltage
 XMSW ibias pdn reference vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pull-downs, sized only for leakage off; they discharge 8 pF in about a period
+* pull-downs, minimum size; even these empty the 8 pF of vbn within a microsecond
 XMPD1 vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPD2 vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Reference leg
-* The bench current enters (through the power-down switch) the cascode drain, which also drives the unit gate, so the
-* reference unit sits at the same drain voltage as the cascoded second-stage sinks of the
-* OTAs. The OTA tails are plain copies, because they have too little headroom for a cascode.
+* The bench current enters the cascode drain through the power-down switch. That node also
+* drives the unit gate, so the reference unit sits at the same drain voltage as the cascoded
+* second-stage sinks of the OTAs. The OTA tails are plain copies, because they have too little headroom for a cascode.
 * unit sink, W=1 L=2, gm/ID about 13 at 1 uA
 XM1 reference_source reference vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode, same size as the OTA cascodes

@@ -6,7 +6,7 @@ import sys
 
 import gdstk
 
-from layout_tiles import (CLOCK_TRACKS, DEVICES, PINS, TEXT, box, build_tgate, make_devices, rect, via1,
+from layout_tiles import (CLOCK_TRACKS, DEVICES, PINS, TEXT, box, build_tgate, make_devices, rect, stack,
                           via2, via3, via_array)
 
 GDS = os.path.join("build", "gds")
@@ -76,13 +76,6 @@ def hline(cell, layer, x0, x1, y, width=LINE):
 
 def vline(cell, layer, x, y0, y1, width=0.3):
     rect(cell, layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
-
-
-def stack(cell, x, y):
-    """Drop vias from met1 up to met4 at one point."""
-    via1(cell, x, y, horizontal=True)
-    via2(cell, x, y)
-    via3(cell, x, y)
 
 
 def pin(cell, name, layer, x, y, size=0.6):
@@ -237,23 +230,23 @@ def build(target):
     print("drawing the supplies")
     for x in (x1 + INT_WIDTH - 45.0, x2 + 60.0):
         for net, dx in (("vdd", 0.0), ("vss", 4.0)):
-            stack(top, x + dx, one[net][2])
+            stack(top, x + dx, one[net][2], top="met4")
             rings.strap(net, x + dx, one[net][2], "south")
     _, vss_x, vss_y = gen["vss"]
     _, vdd_x, vdd_y = gen["vdd"]
     west_edge = clk_x + cx0
     hline(top, "met1", west_edge - 3.0, vss_x, vss_y, 0.5)
     vline(top, "met1", west_edge - 2.75, vss_y, vss_y - 3.0, 0.5)
-    stack(top, west_edge - 2.75, vss_y - 2.75)
+    stack(top, west_edge - 2.75, vss_y - 2.75, top="met4")
     rings.strap("vss", west_edge - 2.75, vss_y - 2.75, "south")
     hline(top, "met1", west_edge - 4.75, vdd_x, vdd_y, 0.5)
     vline(top, "met1", west_edge - 4.5, vdd_y, vdd_y - 3.5, 0.5)
-    stack(top, west_edge - 4.5, vdd_y - 3.5)
+    stack(top, west_edge - 4.5, vdd_y - 3.5, top="met4")
     rings.strap("vdd", west_edge - 4.5, vdd_y - 3.5, "south")
     for net, reach in (("vss", 3.0), ("vdd", 6.0)):
         _, x, y = three[net]
         hline(top, "met1", bias_x + bx0 - reach - 0.5, x, y, 0.5)
-        stack(top, bias_x + bx0 - reach, y)
+        stack(top, bias_x + bx0 - reach, y, top="met4")
         rings.strap(net, bias_x + bx0 - reach, y, "north")
     pin(top, "vdd", "met4", rings.lines["vdd"][0], (rings.lines["vdd"][1] + rings.lines["vdd"][3]) / 2, 1.0)
     pin(top, "vss", "met4", rings.lines["vss"][0], (rings.lines["vss"][1] + rings.lines["vss"][3]) / 2, 1.0)
