@@ -1,8 +1,10 @@
 * sbq_biquad switched-capacitor bandpass biquad
 
-* p1 is active while clk is high and p2 while clk is low. vout holds, and is
-* valid, while clk is low. pd high stops every current and parks the clocks in p2; the
-* system raises rst with the release of pd and releases it two periods after.
+* p1 is active while clk is high and p2 while clk is low. vout is valid from the
+* middle of the low half of clk until clk rises: early in p2, OTA2 recovers from
+* the charge that CC takes from vout. pd high stops every current and parks the
+* clocks in p2; the system raises rst with the release of pd and releases it two
+* periods after.
 .subckt sbq_biquad vin vout agnd clk rst pd ibias vdd vss
 
 * bias and clocks

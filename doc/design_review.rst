@@ -96,9 +96,10 @@ Cases from reading the plan
    * - The clk level that gives p2 was not stated. With the bench sampling in p1, f0, Q and the
        gain at f0 barely move, but the zero at z = -1 is lost (3.8 kHz rises from -36 to -21 dB).
      - moderate
-     - p1 is active while clk is high and p2 while clk is low, and vout is valid while clk is low,
-       as the port table states. Every transient bench samples at the middle of the p2 that the
-       clock generator makes, and fails when clk is high at a sample.
+     - p1 is active while clk is high and p2 while clk is low, and vout is valid from the middle
+       of the low half of clk until clk rises, as the port table states. Every transient bench
+       samples at the middle of the p2 that the clock generator makes, and fails when clk is
+       high at a sample.
      - ``tests/test_bench.py``: a record with the clock level swapped fails.
 
 Review of the first landing

@@ -25,7 +25,7 @@ def step_time(record: dict, signal: str = "v(vin)") -> float:
 
 
 def check_clock_low(record: dict, times, clock: str = "v(clk)") -> None:
-    """p2 must fall while clk is low, where the filter output is documented as valid."""
+    """p2 samples must fall while clk is low; vout is documented as valid from the middle of that half."""
     time = vector(record, "time")
     level = vector(record, clock)
     middle = (np.max(level) + np.min(level)) / 2

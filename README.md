@@ -209,7 +209,7 @@ met on the way with its fix.
 | Port | Direction | Description |
 |---|---|---|
 | vin | input | signal, referred to agnd |
-| vout | output | filtered signal, held and valid while clk is low |
+| vout | output | filtered signal, valid from the middle of the low half of clk until clk rises; the figures here hold for the 2 pF that every bench puts on vout |
 | agnd | input | analog ground at vdd/2, fed through 1 kOhm |
 | clk | input | 8 kHz clock: p1 is active while clk is high, p2 while clk is low |
 | rst | input | high discharges CA and CB; hold it through power-up and two periods after |

@@ -14,7 +14,7 @@ yet.
 | Port | Direction | Description |
 |---|---|---|
 | vin | input | signal, referred to agnd |
-| vout | output | filtered signal, held and valid while clk is low |
+| vout | output | filtered signal, valid from the middle of the low half of clk until clk rises; the figures here hold for the 2 pF that every bench puts on vout |
 | agnd | input | analog ground at vdd/2, fed through 1 kOhm |
 | clk | input | 8 kHz clock: p1 is active while clk is high, p2 while clk is low |
 | rst | input | high discharges CA and CB; hold it through power-up and two periods after |
@@ -28,8 +28,11 @@ The filter samples its input and updates both integrators once a clock period. W
 (p1), the input track-and-hold follows vin, both OTAs integrate, CD carries v1 into the second
 integrator, CF damps it, and CC dumps into the first integrator the charge of vout that it sampled
 in the previous p2. While clk is low (p2), every capacitor either samples a held voltage or is
-reset, so both OTA outputs hold. You should therefore sample vout while clk is low, for example in
-the middle of the low half period, as every bench here does.
+reset. At the start of p2, CC, emptied into the first integrator in p1, is switched onto vout and
+takes its charge from OTA2, whose virtual ground it kicks. vout can jump the wrong way at first, as
+under Large input steps, and it returns to its value as OTA2 recovers, because the charge on OTA2's
+virtual ground is kept. Sample vout from the middle of the low half period until clk rises, as every
+bench here does.
 
 At the end of p1 of period n, with c = CC/CA, g = Cg/CA, d = CD/CB, f = CF/CB and i = Ci/CB, the
 two integrators give
