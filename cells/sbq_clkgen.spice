@@ -45,8 +45,7 @@ Xout sharp out vdd vss sbq_clkgen_inv wnmos=0.42 wpmos=0.84 $ minimum
 .ends sbq_clkgen_delay
 
 .subckt sbq_clkgen clk rst pd p1 p1b p1e p1eb p2 p2b p2e p2eb rs rsb vdd vss
-* p1 is high while clk is high and p2 while clk is low; the filter output is valid
-* from the middle of the low half of clk until clk rises. Each early phase falls
+* p1 is high while clk is high and p2 while clk is low. Each early phase falls
 * ahead of its phase, and each phase rises only after the other phase has fallen
 * and the feedback delay has run out.
 * While pd is high the clock is gated off at the input, so the generator parks in p2

@@ -25,7 +25,7 @@ def step_time(record: dict, signal: str = "v(vin)") -> float:
 
 
 def check_clock_low(record: dict, times, clock: str = "v(clk)") -> None:
-    """p2 samples must fall while clk is low; vout is documented as valid from the middle of that half."""
+    """Every p2 sample must fall while clk is low."""
     time = vector(record, "time")
     level = vector(record, clock)
     middle = (np.max(level) + np.min(level)) / 2
