@@ -18,7 +18,7 @@ TEMP ?=
 corner_of = $(or $(filter tt ss_cold ff_hot,$(1)),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(1))
 at = $(if $(VDD),--at vdd=$(VDD) --at vagnd=$(shell python3 -c 'print($(VDD) / 2)'),) $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: setup gds divider clkdiv layout png test typical datasheet response response_transistors ringdown corners crossings mismatch noise_check stability power startup caps gmid sizes pytest signoff divider_cosim clean
+.PHONY: setup gds implants divider clkdiv layout png test typical datasheet response response_transistors ringdown corners crossings mismatch noise_check stability power startup caps gmid sizes pytest signoff divider_cosim clean
 
 setup: $(VENV)/.done
 
@@ -50,9 +50,18 @@ test: setup gds divider
 	/usr/bin/time -f "pytest: %U s user and %S s system CPU, %e s wall" $(VENV)/bin/python -m pytest -q tests
 	$(call side_by_side,$(CONFIG) $(CORES))
 
-# drawn integrators, blocks and the whole channel, and the schematics that LVS reads, without the estimated wire loads
+# drawn integrators, blocks and the whole channel, their implant check, and the schematics that LVS reads,
+# without the estimated wire loads
 gds: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice) $(BLOCKS:%=build/gds/%.gds) \
-	build/gds/$(CHANNEL).gds build/lvs/$(CHANNEL).spice
+	build/gds/$(CHANNEL).gds build/lvs/$(CHANNEL).spice implants
+
+# psd.5a and nsd.5a on every drawn cell, which the kit's KLayout deck does not hold
+implants: $(DRAWN:%=build/drc/%.implants) $(BLOCKS:%=build/drc/%.implants) build/drc/$(CHANNEL).implants
+
+build/drc/%.implants: build/gds/%.gds scripts/implants.drc
+	mkdir -p build/drc
+	klayout -b -r scripts/implants.drc -rd input=$< > $@.log 2>&1 || { cat $@.log; exit 1; }
+	echo "$*:"; cat $@.log; mv $@.log $@
 
 build/gds/$(CHANNEL).gds: scripts/layout_biquad.py scripts/layout_tiles.py $(DRAWN:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 	$(VENV)/bin/python scripts/layout_biquad.py $@
@@ -153,4 +162,4 @@ divider_cosim: setup divider
 	python3 scripts/corners_report.py divider_cosim
 
 clean:
-	rm -rf build/signoff build/gmid build/gds build/lvs build/magic build/logs
+	rm -rf build/signoff build/gmid build/gds build/drc build/lvs build/magic build/logs

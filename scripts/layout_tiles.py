@@ -238,6 +238,7 @@ def finish(lib, cell, pins):
 # draw the transmission gate tile
 
 TGATE_PITCH = 2.6
+TGATE_RAIL = 0.48  # vss rail and its psdm, 0.125 um above and below the 0.23 um p-tap
 
 
 def build_tgate(lib, folder):
@@ -264,8 +265,8 @@ def build_tgate(lib, folder):
     # draw rails with their taps
     rail_top = gate_top + 0.165 + 0.5
     tap(cell, 0, 0.125, width, 0.355, "p", wrap=False)
-    rect(cell, "met1", 0, 0, width, 0.48)
-    rect(cell, "psdm", 0, 0, width, 0.48)
+    rect(cell, "met1", 0, 0, width, TGATE_RAIL)
+    rect(cell, "psdm", 0, 0, width, TGATE_RAIL)
     tap(cell, 0.18, rail_top - 0.355, width - 0.18, rail_top - 0.125, "n", wrap=False)
     rect(cell, "met1", 0, rail_top - 0.5, width, rail_top)
     rect(cell, "nsdm", 0, rail_top - 0.5, width, rail_top)
@@ -295,6 +296,11 @@ def build_tgate(lib, folder):
         label(cell, pins, name, "met2", x, 0.1)
 
     return finish(lib, cell, pins)
+
+
+def close_tgate_row(cell, x_west, x_east, y):
+    """Carry the psdm of a row of tiles 0.125 um past the p-tap's ends, which lie on the tiles' sides."""
+    rect(cell, "psdm", x_west - 0.125, y, x_east + 0.125, y + TGATE_RAIL)
 
 
 
@@ -715,6 +721,7 @@ def build_integrator(lib, plan, array, array_pins, ota, tgate):
         for pin, net in (("on", on), ("onb", onb)):
             rise(net, x + gate[pin][1], row_bottom + 0.2, clock_y[net])
     row_east = plan.switch_x + len(plan.switches) * tile_width
+    close_tgate_row(top, plan.switch_x, row_east, row_bottom)
 
     # bring the array's bottom plates down from their pads, or label the pad as a port
     # A strap pad sits on its met2 strap already, the channel pad is met3 alone.

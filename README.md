@@ -100,10 +100,15 @@ agnd - 0.4 V, at -40 C and at 105 C at each corner. The least margin is 19 mV fo
 (ss_cold, -40 C) and 24 mV for the cascode (ss_cold moved to 105 C).
 
 The runs of sbq_int1, sbq_int2 and sbq_biquad end with SIGNOFF PASS, with zero DRC errors in Magic
-and KLayout, an LVS match, every f0 and Q row met and their planted layout faults caught. The run of
+and KLayout, an LVS match, every f0 and Q row met and their planted layout faults caught. The kit's
+KLayout deck holds no rule on how far psdm and nsdm reach past a diffusion or tap, and Magic's rules
+do not catch a p-tap that ends flush with its psdm, so `make gds` checks that reach (rules psd.5a
+and nsd.5a, 0.125 um, scripts/implants.drc) on all five drawn cells, fails on any violation, and
+finds none. tests/test_implants.py draws sbq_int1 with the planted fault
+tests/faults/switch_row_implant_short.patch and expects the check to fail. The run of
 signoff/shiftlessbiquad.toml ends with SIGNOFF OPEN, because the rows of the second channel are not
-built yet and stand in signoff/pending. Every binding row of the first channel and of the divider
-is met, and their planted faults are caught. Of the two stretch rows, which gate nothing, the noise
+built yet and stand in signoff/pending. Every binding row of the first channel and of the divider is
+met, and their planted faults are caught. Of the two stretch rows, which gate nothing, the noise
 estimate is met and the model's magnitude is missed, and signoff/pending lists that miss and the
 noise margin at ff_hot that the time-domain check does not confirm.
 
@@ -283,10 +288,11 @@ The project needs the machine's own sign-off command `signoff`, which judges eve
 specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every
 failure is on the pending list, signoff/pending. You also need ngspice 45 with the SKY130 kit under
 $PDK_ROOT, Magic (its sky130 device generators draw the transistors, resistor and Miller capacitor
-of both integrators), Icarus Verilog (iverilog and vvp, for the model and the divider), the
-OpenROAD flow scripts under $FLOW_HOME with the sky130hd platform (yosys, openroad and sta, for the
-divider), Python 3.11 with venv, and make. signoff runs KLayout and netgen itself. The Python packages (numpy, scipy, pytest, matplotlib and
-gdstk) are installed into build/venv by the make targets.
+of both integrators), Icarus Verilog (iverilog and vvp, for the model and the divider), the OpenROAD
+flow scripts under $FLOW_HOME with the sky130hd platform (yosys, openroad and sta, for the divider),
+Python 3.11 with venv, and make. signoff runs KLayout and netgen itself, and `make gds` runs KLayout
+for the implant check. The Python packages (numpy, scipy, pytest, matplotlib and gdstk) are
+installed into build/venv by the make targets.
 
 On a fresh machine these two commands do all of the set-up:
 
@@ -304,7 +310,7 @@ On a fresh machine these two commands do all of the set-up:
 | `make mismatch` | the ring-down, tone and start-up over 10 fixed-seed mismatch samples at each corner, into doc/corners.md |
 | `make noise_check` | the sampled OTA noise of sbq_int1 and sbq_int2 in the time domain against the noise estimate at tt, ss_cold and ff_hot, into doc/corners.md (about 14 minutes). `make noise_check CORNER=ss_cold CELL=sbq_int1` runs one of the six and prints its ratios without writing the page. |
 | `make stability CORNER=ff` | the four OTA phase margins at one corner |
-| `make gds` | draws sbq_int1, sbq_int2, sbq_bias and sbq_clkgen into build/gds, assembles the channel sbq_biquad from them, and writes the schematics that LVS reads into build/lvs |
+| `make gds` | draws sbq_int1, sbq_int2, sbq_bias and sbq_clkgen into build/gds, assembles the channel sbq_biquad from them, checks the implant enclosure of all five (psd.5a and nsd.5a), and writes the schematics that LVS reads into build/lvs |
 | `make layout` | `make gds`, then signoff/sbq_int1.toml, signoff/sbq_int2.toml and signoff/sbq_biquad.toml side by side (DRC, LVS, extraction, ring-down) |
 | `make png` | the layout pictures in doc/img of both integrators, the bias, the clock generator, the channel and the divider |
 | `make divider` | runs the stock flow on sbq_clkdiv into build/clkdiv (about 2 minutes on two cores), which the clkdiv bench and `make divider_cosim` read |

@@ -464,3 +464,13 @@ cell outside the project.
 
 The first draw of sbq_clkgen failed DRC on met2 notches, where 0.2 um risers met the wider pads of
 their vias. The risers are now 0.28 um wide.
+
+## Switch rows flush with their implant
+
+The T/H gate tile's p-tap runs from side to side under its psdm, so that a row of tiles has one
+continuous tap. At the two ends of each integrator's switch row, and on both sides of the lone T/H
+gate in the channel, the tap therefore ended flush with the implant: psd.5a asks 0.125 um. The
+kit's KLayout deck does not hold that rule and Magic passed it, so the sign-off runs did not see it.
+The assembly now carries the psdm 0.125 um past both ends of every row of tiles, and `make gds`
+checks psdm and nsdm enclosure of every diffusion and tap on all five drawn cells
+(scripts/implants.drc).
