@@ -6,7 +6,7 @@ import sys
 
 import gdstk
 
-from layout_tiles import (CLOCK_TRACKS, DEVICES, PINS, TEXT, box, build_tgate, close_tgate_row, make_devices,
+from layout_tiles import (CLOCK_TRACKS, DEVICES, PINS, TEXT, box, build_tgate, make_devices, place_tgates,
                           rect, stack, via2, via3, via_array)
 
 GDS = os.path.join("build", "gds")
@@ -163,8 +163,7 @@ def build(target):
     (_, _), (tile_width, tile_height) = tgate.bounding_box()
     print(f"placing the T/H gate, {tile_width:.2f} x {tile_height:.2f} um")
     hold_x = gap_middle - PINS["sbq_tgate"]["a"][1] - 0.5
-    top.add(gdstk.Reference(tgate, (hold_x, ROW_BOTTOM)))
-    close_tgate_row(top, hold_x, hold_x + tile_width, ROW_BOTTOM)
+    place_tgates(top, tgate, hold_x, ROW_BOTTOM, 1)
     hold = placed(PINS["sbq_tgate"], hold_x, ROW_BOTTOM)
     for gate, net in (("on", "p1"), ("onb", "p1b")):
         _, x, y = hold[gate]

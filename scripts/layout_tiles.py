@@ -298,9 +298,17 @@ def build_tgate(lib, folder):
     return finish(lib, cell, pins)
 
 
-def close_tgate_row(cell, x_west, x_east, y):
-    """Carry the psdm of a row of tiles 0.125 um past the p-tap's ends, which lie on the tiles' sides."""
-    rect(cell, "psdm", x_west - 0.125, y, x_east + 0.125, y + TGATE_RAIL)
+def place_tgates(cell, tgate, x, y, count):
+    """Place count tiles side by side from (x, y) and return their x.
+
+    The tiles' p-tap runs to their sides, so the row's psdm is carried 0.125 um past both ends.
+    """
+    width = BBOX[tgate.name][2]
+    xs = [x + k * width for k in range(count)]
+    for x_tile in xs:
+        cell.add(gdstk.Reference(tgate, (x_tile, y)))
+    rect(cell, "psdm", x - 0.125, y, x + count * width + 0.125, y + TGATE_RAIL)
+    return xs
 
 
 
@@ -713,15 +721,13 @@ def build_integrator(lib, plan, array, array_pins, ota, tgate):
         risers.append((net, x, min(y_from, y_to), max(y_from, y_to)))
 
     # place the switches and raise their pins to the tracks
-    for k, (a, b, on, onb) in enumerate(plan.switches):
-        x = plan.switch_x + k * tile_width
-        top.add(gdstk.Reference(tgate, (x, row_bottom)))
+    xs = place_tgates(top, tgate, plan.switch_x, row_bottom, len(plan.switches))
+    for x, (a, b, on, onb) in zip(xs, plan.switches):
         for pin, net in (("a", a), ("b", b)):
             rise(net, x + gate[pin][1], row_top, track_y[net])
         for pin, net in (("on", on), ("onb", onb)):
             rise(net, x + gate[pin][1], row_bottom + 0.2, clock_y[net])
     row_east = plan.switch_x + len(plan.switches) * tile_width
-    close_tgate_row(top, plan.switch_x, row_east, row_bottom)
 
     # bring the array's bottom plates down from their pads, or label the pad as a port
     # A strap pad sits on its met2 strap already, the channel pad is met3 alone.

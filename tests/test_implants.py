@@ -1,6 +1,7 @@
-"""The implant check, scripts/implants.drc, on sbq_int1 as drawn and with its planted fault.
+"""The implant check, scripts/implants.drc, on sbq_int1 with its planted fault.
 
-Both layouts are drawn into a copy of the scripts under tmp_path, with Magic's device generators.
+The layout is drawn into a patched copy of the scripts under tmp_path, with Magic's device generators.
+make gds runs the same check on every drawn cell as it is.
 """
 import shutil
 import subprocess
@@ -11,22 +12,15 @@ ROOT = Path(__file__).resolve().parents[1]
 FAULT = ROOT / "tests" / "faults" / "switch_row_implant_short.patch"
 
 
-def draw_and_check(folder, patch=None):
+def draw_and_check(folder, patch):
     shutil.copytree(ROOT / "scripts", folder / "scripts")
-    if patch is not None:
-        subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(patch)], check=True)
+    subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(patch)], check=True)
     subprocess.run([sys.executable, "scripts/layout_int1.py", "build/gds/sbq_int1.gds"], cwd=folder,
                    check=True, capture_output=True, timeout=300)
     check = subprocess.run(["klayout", "-b", "-r", "scripts/implants.drc", "-rd", "input=build/gds/sbq_int1.gds"],
                            cwd=folder, capture_output=True, text=True, timeout=300)
     print(check.stdout, flush=True)
     return check
-
-
-def test_drawn_integrator_passes(tmp_path):
-    check = draw_and_check(tmp_path)
-    assert check.returncode == 0
-    assert "psd.5a: 0 of" in check.stdout and "nsd.5a: 0 of" in check.stdout
 
 
 def test_switch_row_without_its_implant_fails(tmp_path):

@@ -471,6 +471,6 @@ The T/H gate tile's p-tap runs from side to side under its psdm, so that a row o
 continuous tap. At the two ends of each integrator's switch row, and on both sides of the lone T/H
 gate in the channel, the tap therefore ended flush with the implant: psd.5a asks 0.125 um. The
 kit's KLayout deck does not hold that rule and Magic passed it, so the sign-off runs did not see it.
-The assembly now carries the psdm 0.125 um past both ends of every row of tiles, and `make gds`
-checks psdm and nsdm enclosure of every diffusion and tap on all five drawn cells
-(scripts/implants.drc).
+Every row of tiles, the lone T/H gate too, is now placed by one function that carries the psdm
+0.125 um past both ends of the row, and `make gds` checks psdm and nsdm enclosure of every diffusion
+and tap on all five drawn cells (scripts/implants.drc).
